@@ -1,0 +1,14 @@
+// zpg_tap_1 model
+
+`timescale 1ns / 1ps
+
+module zpg_tap_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout KAPWR,
+    inout KAGND
+`endif
+);
+
+endmodule
