@@ -3,13 +3,13 @@
 CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1
 PYTHON ?= python3
 BUILD := build
+SHELL := bash
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all views netlists layout lef cell signoff test unit clean
+.PHONY: all netlists layout lef built cell signoff test unit clean
 
-all: views
-
-views: netlists layout lef
+# Refresh the committed views from their sources
+all: netlists lef
 
 netlists:
 	bash cells/export_netlists.sh
@@ -18,25 +18,27 @@ layout:
 	$(PYTHON) -m layout.build $(CELLS)
 	$(PYTHON) -m layout.site $(BUILD)/lef/zpg12_site.lef
 
-# Copy the LEF views that Magic wrote over the committed ones
 lef: layout
 	cp $(BUILD)/lef/*.lef lef/
 
+# Rebuild every view into build/ alone, for signoff to compare with the committed ones
+built: layout
+	bash cells/export_netlists.sh $(BUILD)/netlists
+
 cell:
-	@test -n "$(CELL)" || { echo "make cell CELL=NAME"; exit 2; }
-	bash cells/export_netlists.sh
+	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
+	bash cells/export_netlists.sh $(BUILD)/netlists
 	$(PYTHON) -m layout.build $(CELL)
 	$(PYTHON) -m layout.site $(BUILD)/lef/zpg12_site.lef
-	signoff run signoff/zpg.toml --only drawn -v
+	signoff run signoff/zpg.toml --only drawn,rebuilt -v
 
 signoff:
-	signoff run signoff/zpg.toml
+	set -o pipefail; signoff run signoff/zpg.toml | tee $(BUILD)/signoff.txt
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
-test: unit layout
-	bash tests/signoff_run.sh
+test: unit built signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -3,12 +3,18 @@
 #
 # Writes cells/NAME/NAME.spice beside every cells/NAME/NAME.sch as a
 # .subckt, using the xschem configuration that ships with the sky130A kit.
+# With a folder argument, writes FOLDER/NAME/NAME.spice instead.
 set -eu
 
 # Locate the kit configuration and the cells directory
 pdk_root="${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 xschem_config="$pdk_root/sky130A/libs.tech/xschem/xschemrc"
 cells_directory=$(cd "$(dirname "$0")" && pwd -P)
+output_root=""
+if [ $# -gt 0 ]; then
+  mkdir -p "$1"
+  output_root=$(cd "$1" && pwd -P)
+fi
 
 # Check the tools and the kit before starting
 if ! command -v xschem >/dev/null 2>&1; then
@@ -29,8 +35,13 @@ for schematic in "$cells_directory"/*/*.sch; do
   [ -f "$schematic" ] || continue
   cell_directory=$(dirname "$schematic")
   cell=$(basename "$schematic" .sch)
-  netlist="$cell_directory/$cell.spice"
-  echo "Exporting $cell -> cells/$(basename "$cell_directory")/$cell.spice"
+  output_directory="$cell_directory"
+  if [ -n "$output_root" ]; then
+    output_directory="$output_root/$(basename "$cell_directory")"
+    mkdir -p "$output_directory"
+  fi
+  netlist="$output_directory/$cell.spice"
+  echo "Exporting $cell -> $netlist"
 
   # Remove the old netlist so a failed run cannot leave a stale one behind
   rm -f "$netlist"
@@ -38,7 +49,7 @@ for schematic in "$cells_directory"/*/*.sch; do
   # Run xschem: -n netlist, -s SPICE, -q quit when done, -x no display;
   # top_is_subckt makes the top level a real .subckt instead of a commented one
   if ! log=$(cd "$cell_directory" && xschem --rcfile "$xschem_config" -n -s -q -x \
-      --tcl 'set top_is_subckt 1' -o "$cell_directory" -N "$cell.spice" \
+      --tcl 'set top_is_subckt 1' -o "$output_directory" -N "$cell.spice" \
       "$cell.sch" 2>&1); then
     echo "$log" >&2
     echo "error: xschem failed on $cell" >&2
