@@ -1,0 +1,199 @@
+Design review
+=============
+
+The plan of the library ("Wakerail architecture") was reviewed before design
+work began. This page keeps each finding with the fix that the plan took and
+the test or run of this project that covers it. Where a finding belongs to a
+part that is not built yet, its test comes with that part.
+
+Findings of the first review
+----------------------------
+
+The nine findings of "Design review of the architecture" are listed below in
+its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - number
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - 1
+     - high
+     - With 0.23 um rails centred on track 0, facing rails of two abutting
+       rows with different nets came 0.11 um apart, below the met1 spacing
+       of 0.14 um. No rail or track was wide enough to land a via1.
+     - VGND and VPWR are 0.26 um wide at 0.07 to 0.33 and 3.75 to 4.01 um.
+       KAGND lies at 0.47 to 0.61 um and KAPWR at 3.47 to 3.61 um. Tracks 2
+       to 9 stay free, and vias onto the always-on tracks are drawn only in
+       cells that keep track 2 or 9 empty there ("Wakerail architecture",
+       Template).
+     - ``tests/test_template.py`` holds the rail and track numbers against
+       the kit's met1 spacing, via1 landing and mcon enclosure rules, and a
+       geometry just past each limit must fail. The routed block's DRC and
+       LVS with different nets on facing rails will close the finding when
+       the block flow exists.
+   * - 2
+     - high
+     - A clock that is high when SLEEP falls reaches the flip-flops as a
+       rising edge while D still holds its sleep level, so a stored 1 wakes
+       as 0. A clock edge close to the rise of SLEEP can leave a runt pulse.
+     - CLK must be low from before SLEEP rises until wake-up has completed.
+       The protocol goes into the datasheets and the README with the
+       flip-flop, and an always-on clock gate follows in release 2.
+     - Comes with the flip-flop and the retention bench, which runs the
+       protocol and keeps the two illegal phases as listed misses. Not
+       covered yet.
+   * - 3
+     - high
+     - A small load leaks about as much as the off switches, so the virtual
+       rails hardly move in sleep. A retention latch moved onto them keeps
+       its state and the fault escapes, while the switch-off kick at tt could
+       fail a good design.
+     - After the switches turn off, the retention benches hold VDDV at VSS
+       and VSSV at VDD through 1 kohm until SLEEP falls. Only logic and
+       storage nets are judged, and the retention fault must fail
+       spec:retention_cell.
+     - Comes with the flip-flop and the retention bench (retention_cell,
+       retention_block and the retention fault at tt and ss). Not covered
+       yet.
+   * - 4
+     - high
+     - The rails of both forms stayed inside a 10% band, so the ZPG and the
+       footer-only wake-up times were both zero and their ratio had no value.
+     - Each form wakes from its own DC sleep state, checked against a 1 ms
+       transient, and is timed until every virtual rail is within 5% of VDD,
+       as the reference measures it ("Cell-Based Semicustom Design of Zigzag
+       Power Gating Circuits", Section 1). A footer-only time of zero fails
+       the bench. A second run from collapsed rails gives ratio_collapsed.
+     - Comes with the wake-up bench, together with a hand estimate of rail
+       recovery. Not covered yet.
+   * - 5
+     - high
+     - Characterising nine cells, two blocks and two whole sign-off runs
+       would take more than 60 minutes on 2 cores, partly because each
+       ngspice process spends about 7 s loading the models.
+     - One ngspice process for each cell and corner sweeps its whole grid,
+       setup and hold use a 3 by 3 grid, and budgets hold on 2 cores. CI
+       prints each step's time, and one CI block holds a 1:1 part and a 3:1
+       part.
+     - Comes with the characteriser. Not covered yet.
+   * - 6
+     - medium
+     - Yosys's dfflibmap rejects a flip-flop that has an extra pin such as
+       SLEEP.
+     - Registers are mapped onto a stand-in flip-flop from a mapping-only
+       Liberty, which is then replaced by the ZPG variant with SLEEP or
+       SLEEP_B wired.
+     - Comes with the block flow, with a test that no stand-in or
+       ``$_DFF_`` cell is left. Not covered yet.
+   * - 7
+     - medium
+     - The power network was drawn before placement, so the flip-flops'
+       supply stubs had no position. At 3:1 a long stub could cross the met2
+       pins of another flip-flop.
+     - A second power pass runs after detailed placement and before global
+       routing, drawn as special wiring that the router sees.
+     - Comes with the block flow, with a test that every flip-flop supply
+       pin has one stub and that no stub crosses another cell's met2. Not
+       covered yet.
+   * - 8
+     - medium
+     - The search score rewards a high D, which release 1 can only provide
+       with an extra forcing-low cell in a header-connected row. That cell
+       adds two row crossings and a transmission gate in the D path.
+     - While only the D-low flip-flops exist, each flip-flop with a high D
+       counts as a loss, and each vector reports its forcing cells
+       ("Cell-Based Semicustom Design of Zigzag Power Gating Circuits",
+       Section 3.2).
+     - Comes with the sleep vector search, with a test on s27 with two
+       vectors that differ only in one flip-flop's D level. Not covered yet.
+   * - 9
+     - medium
+     - With ngspice's default gmin of 1e-12, leakage at tt reads 5.2 pA
+       where the devices give 1.6 pA, and a DC sleep level moves from 1.44 V
+       to 1.79 V through gmin alone.
+     - The ``[spice]`` table of ``signoff/zpg.toml`` sets gmin=1e-15, and
+       the characteriser reads the option from there.
+     - Comes with the characteriser and the switch bench, with a test that
+       compares the off current of a 10 um switch with a hand value. Not
+       covered yet.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan (issue 8) raised the four cases below. Each case
+was judged by reading the plan only. Nothing was simulated, because none of
+the parts involved is built yet. Each rule below must be met by its part when
+that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 18 28 12
+
+   * - case
+     - failing case
+     - holds for the plan
+     - rule for the part
+     - status
+   * - sleep buffers
+     - If repair_design buffers SLEEP and SLEEP_B with zpg_buf_1, a SLEEP
+       buffer in a footer-connected row can pull low only to VSSV and a
+       SLEEP_B buffer in a header-connected row can pull high only to VDDV.
+       From collapsed rails, neither switch array turns on and the block
+       stays asleep.
+     - Yes. The flow buffers nets with repair_design and zpg_buf_1 and
+       exempts neither net, and zpg_bufao_1 is left to release 2 ("Wakerail architecture", Block
+       flow and Cells).
+     - The block flow must drive SLEEP and SLEEP_B only from cells on the
+       true supplies, keep repair_design off both nets, and fail when a cell
+       on VPWR or VGND drives a switch gate. One way is to bring
+       zpg_bufao_1 into release 1 as the only buffer allowed on them.
+     - Not built yet. Listed in ``signoff/pending`` under key
+       wakerail:review:sleep_buffers.
+   * - wake-up time of zero
+     - The ZPG rails droop less in sleep than the 5% band (90 mV at tt), so
+       the timing ends as it starts and zpg_ns reads zero. The ratio then
+       meets the 0.5 limit and even the 0.13 stretch, although the logic switches only afterwards and
+       can still pull a rail out of its band.
+     - Yes. The wake-up time ends at the first moment every rail is in its
+       band, and only a footer-only time of zero voids the ratio
+       ("Wakerail architecture", Benches).
+     - In both forms, the wake-up bench must end the time at the last
+       instant any virtual rail is outside its band after SLEEP falls, and
+       no earlier than the moment the logic nets have settled.
+     - Not built yet. Listed in ``signoff/pending`` under key
+       wakerail:review:wakeup_zero.
+   * - hold
+     - repair_design buffers the clock for slew and load, not for equal
+       delay, and no step checks hold. A flip-flop clocked through two
+       buffers can capture its neighbour's new value one cycle early at any
+       clock frequency. The never-slept reference run makes the same error,
+       so a block with the wrong function can meet all the bench limits.
+     - Yes. The block flow has no clock tree and no hold analysis, and the
+       wake-up bench compares only with a run of the same block
+       ("Wakerail architecture", Block flow and Benches).
+     - After routing, the block flow must check hold with propagated
+       clocks at each corner, repair it with buffers placed by their sleep
+       level, and fail on any violation that remains. The wake-up bench must
+       compare the never-slept run with zero-delay logic simulation.
+     - Not built yet. Listed in ``signoff/pending`` under key
+       wakerail:review:hold.
+   * - buffer inner node
+     - zpg_buf_1 is placed in both row types, but its inner node takes only
+       one of KAPWR or KAGND. With KAPWR, a buffer that holds X high in a
+       footer-connected row pulls its inner node low only to VSSV, which
+       rises in sleep, so the output PMOS nearly turns off and X floats.
+       KAGND moves the same fault to header-connected rows.
+     - Yes. The Cells table gives zpg_buf_1 one of the two tracks, the flow
+       places buffers by their sleep level in either row type, and the
+       retention benches count only pin nets and latch nodes
+       ("Wakerail architecture", Cells and Benches).
+     - The inner node of zpg_buf_1 must be held from a true rail in either
+       row type, and the retention benches must count it. One way is to
+       supply the first stage from both KAPWR and KAGND.
+     - Not built yet. Listed in ``signoff/pending`` under key
+       wakerail:review:buffer_inner_node.

@@ -14,7 +14,7 @@ Run every command from the project's root.
 |---|---|
 | `make` | exports each cell's netlist from its xschem schematic into `cells/NAME/`, draws the layouts with Magic into `build/gds/`, writes the LEF into `build/lef/` and copies it to `lef/` |
 | `make test` | runs the unit tests, rebuilds every cell and runs the whole sign-off, `signoff run signoff/zpg.toml` |
-| `make cell CELL=zpg_inv_1` | draws one cell and runs signoff's drawn checks, while you work on it |
+| `make cell CELL=zpg_inv_1` | draws one cell and runs signoff's drawn and rebuilt checks, while you work on it |
 
 ## Sign-off
 
