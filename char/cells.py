@@ -1,0 +1,105 @@
+# Library cells and their functions
+
+import itertools
+from dataclasses import dataclass, field
+
+POWER_TYPES = {
+    "VPWR": "primary_power",
+    "VGND": "primary_ground",
+    "KAPWR": "backup_power",
+    "KAGND": "backup_ground",
+    "VPB": "nwell",
+    "VNB": "pwell",
+}
+POWER_PINS = {"VPWR", "KAPWR", "VPB"}
+GROUND_PINS = {"VGND", "KAGND", "VNB"}
+
+
+@dataclass(frozen=True)
+class Output:
+    name: str
+    liberty: str
+    evaluate: object
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple = ()
+    outputs: tuple = ()
+    pg_pins: tuple = ()
+    footprint: str = ""
+    physical: bool = False
+    attributes: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    side: tuple
+    sense: str
+
+
+CELLS = {
+    "zpg_inv_1": Cell(
+        name="zpg_inv_1",
+        inputs=("A",),
+        outputs=(Output("Y", "(!A)", lambda state: not state["A"]),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_inv",
+    ),
+    "zpg_tap_1": Cell(
+        name="zpg_tap_1",
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND"),
+        physical=True,
+        attributes={"dont_touch": "true", "dont_use": "true", "is_physical_only": "true"},
+    ),
+    "zpg_fill_1": Cell(
+        name="zpg_fill_1",
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        physical=True,
+        attributes={"dont_touch": "true", "dont_use": "true", "is_physical_only": "true"},
+    ),
+}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise KeyError(f"{name} is not a library cell; known: {', '.join(sorted(CELLS))}")
+    return CELLS[name]
+
+
+def states(inputs):
+    """Every assignment of the inputs, as dicts, in counting order."""
+    for values in itertools.product((False, True), repeat=len(inputs)):
+        yield dict(zip(inputs, values))
+
+
+def arcs(cell):
+    """Each input-to-output arc, once for every side state that lets the input through."""
+    result = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            others = [name for name in cell.inputs if name != pin]
+            for side in states(others):
+                low = output.evaluate({**side, pin: False})
+                high = output.evaluate({**side, pin: True})
+                if low == high:
+                    continue
+                sense = "positive_unate" if high else "negative_unate"
+                result.append(Arc(pin, output.name, tuple(sorted(side.items())), sense))
+    return result
+
+
+def sense_of(cell, pin, output):
+    """Liberty timing sense of an input for an output, over every side state."""
+    senses = {arc.sense for arc in arcs(cell) if arc.pin == pin and arc.output == output}
+    if not senses:
+        raise ValueError(f"{cell.name}: {pin} does not reach {output}")
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def when(state):
+    """Liberty condition of an input state."""
+    return " & ".join(name if value else f"!{name}" for name, value in state.items())
