@@ -6,10 +6,12 @@ BUILD := build
 SHELL := bash
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all netlists layout lef built cell signoff test unit clean
+CORNERS := tt ss
+
+.PHONY: all netlists layout lef extract char lib built cell signoff test unit clean
 
 # Refresh the committed views from their sources
-all: netlists lef
+all: netlists lef lib
 
 netlists:
 	bash cells/export_netlists.sh
@@ -21,9 +23,21 @@ layout:
 lef: layout
 	cp $(BUILD)/lef/*.lef lef/
 
+# Characterise on the netlists that signoff extracts from the layouts
+extract: layout
+	signoff extract signoff/zpg.toml $(CELLS)
+
+char: extract
+	$(PYTHON) -m char.characterise --cells $(CELLS) --corners $(CORNERS) --build $(BUILD)
+
+lib: char
+	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m char.verilog --cells $(CELLS) --lib lib/zpg12_tt.lib --out cells
+
 # Rebuild every view into build/ alone, for signoff to compare with the committed ones
-built: layout
+built: layout char
 	bash cells/export_netlists.sh $(BUILD)/netlists
+	$(PYTHON) -m char.verilog --cells $(CELLS) --lib $(BUILD)/lib/zpg12_tt.lib --out $(BUILD)/verilog
 
 cell:
 	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }

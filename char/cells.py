@@ -19,6 +19,7 @@ GROUND_PINS = {"VGND", "KAGND", "VNB"}
 class Output:
     name: str
     liberty: str
+    verilog: str
     evaluate: object
 
 
@@ -45,7 +46,7 @@ CELLS = {
     "zpg_inv_1": Cell(
         name="zpg_inv_1",
         inputs=("A",),
-        outputs=(Output("Y", "(!A)", lambda state: not state["A"]),),
+        outputs=(Output("Y", "(!A)", "~A", lambda state: not state["A"]),),
         pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
         footprint="zpg_inv",
     ),
