@@ -149,7 +149,7 @@ def library_text(name, corner, entries, generator):
              "  technology (cmos);"]
     lines += [f"  {key} : {value};" for key, value in HEADER_ATTRIBUTES]
     lines += ["  capacitive_load_unit (1, pf);",
-              f"  nom_process : 1;", f"  nom_temperature : {number(corner.temp)};",
+              "  nom_process : 1;", f"  nom_temperature : {number(corner.temp)};",
               f"  nom_voltage : {number(corner.vdd)};",
               f"  operating_conditions (\"{condition}\") {{",
               "    process : 1;", f"    temperature : {number(corner.temp)};",

@@ -4,7 +4,8 @@ import argparse
 from pathlib import Path
 
 from char import cells as library
-from char import kit_comparison as reader
+from char import kit_comparison as comparison
+from char import liberty_reader
 
 ROOT = Path(__file__).resolve().parent.parent
 DELAY_CORNER = "tt"
@@ -16,10 +17,10 @@ def delays(cell, liberty):
     Each delay is taken at the kit comparison's point: 50 ps input slew and a
     load of four of the cell's own inputs.
     """
-    view = reader.read_library(liberty, cell.name).cell
-    load = reader.load_of_inputs(view)
-    rise = view.tables["cell_rise"].at(reader.INPUT_SLEW, load)
-    fall = view.tables["cell_fall"].at(reader.INPUT_SLEW, load)
+    view = liberty_reader.read_library(liberty, cell.name).cell
+    load = comparison.load_of_inputs(view)
+    rise = view.tables["cell_rise"].at(comparison.INPUT_SLEW, load)
+    fall = view.tables["cell_fall"].at(comparison.INPUT_SLEW, load)
     return {(view.input_pin, output.name): (rise, fall) for output in cell.outputs}
 
 
