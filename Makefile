@@ -52,7 +52,8 @@ signoff:
 unit:
 	$(PYTHON) -m pytest -v tests
 
-test: unit built signoff
+# Build first, because the reference tests simulate the extracted netlists
+test: built unit signoff
 
 clean:
 	rm -rf $(BUILD)

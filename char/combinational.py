@@ -200,8 +200,9 @@ def simulate(cell, corner, netlist, ports, options, models, points, folder):
     # Keep the worst side state of each arc at each point
     figures = {}
     for n, (arc, slew, load) in enumerate(instances):
-        high = library.when({**dict(arc.side), arc.pin: True})
-        low = library.when({**dict(arc.side), arc.pin: False})
+        side = dict(arc.side)
+        high = library.when({name: side.get(name, True) for name in cell.inputs})
+        low = library.when({name: side.get(name, False) for name in cell.inputs})
         measured = measure_instance(tran, n, corner.vdd, arc, load, rise, fall, window,
                                     leak[high], leak[low])
         entry = figures.setdefault((arc.pin, arc.output), {}).setdefault((slew, load), {})

@@ -80,9 +80,17 @@ def subckt_ports(netlist, cell):
     words = None
     for line in Path(netlist).read_text().splitlines():
         parts = line.split()
+        if words is not None:
+            if parts and parts[0] == "+":
+                words += parts[1:]
+                continue
+            if parts and parts[0].startswith("+"):
+                words += [parts[0][1:]] + parts[1:]
+                continue
+            break
         if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == cell:
             words = parts[2:]
-            break
+    words = [word for word in (words or []) if "=" not in word]
     if not words:
         raise ValueError(f"{netlist}: no .subckt {cell} with ports")
     return words

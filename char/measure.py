@@ -19,14 +19,18 @@ def crossing(time, values, level, rising, after=0.0):
         raise MeasureError("waveform needs equal time and value arrays of two or more samples")
     start = int(numpy.searchsorted(time, after, side="left"))
     start = max(start - 1, 0)
-    before = values[start:-1]
-    later = values[start + 1:]
-    if rising:
-        hits = numpy.nonzero((before < level) & (later >= level))[0]
-    else:
-        hits = numpy.nonzero((before > level) & (later <= level))[0]
+    sign = 1.0 if rising else -1.0
+    offset = sign * (values - level)
+    hits = numpy.nonzero((offset[start:-1] < 0) & (offset[start + 1:] >= 0))[0]
     for hit in hits:
         index = start + hit
+
+        # Follow samples that sit exactly on the level to see whether the edge goes on
+        beyond = index + 1
+        while beyond < values.size and offset[beyond] == 0:
+            beyond += 1
+        if beyond == values.size or offset[beyond] < 0:
+            continue
         t0, t1 = time[index], time[index + 1]
         v0, v1 = values[index], values[index + 1]
         moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)

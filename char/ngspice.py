@@ -23,15 +23,21 @@ def run(deck, folder, raws=("op.raw", "tran.raw")):
     # Keep ngspice on one thread and away from the user's start-up file
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                            capture_output=True, text=True, errors="replace",
+                            stdin=subprocess.DEVNULL)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} in {folder}:\n{log[-3000:]}")
-    for marker in ("Error", "error:", "singular matrix", "Timestep too small"):
+    # Treat a line that ngspice dropped as a failure, because it still exits 0
+    for marker in ("Error", "error:", "singular matrix", "Timestep too small", "ignored",
+                   "not a valid"):
         if marker in log:
             raise SimulationError(f"ngspice reported '{marker}' in {folder}:\n{log[-3000:]}")
-    return {name: read_raw(folder / name) for name in raws}
+    try:
+        return {name: read_raw(folder / name) for name in raws}
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"ngspice left no usable output in {folder}: {error}") from error
 
 
 def current(vectors, source):

@@ -1,0 +1,5 @@
+# Empty ngspice options
+kit = "sky130"
+
+[spice]
+options = ""

@@ -1,0 +1,2 @@
+# Configuration without [spice]
+kit = "sky130"

@@ -1,0 +1,3 @@
+# Limits without corners
+kind = "cells"
+kit = "sky130"

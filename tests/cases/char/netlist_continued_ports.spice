@@ -1,0 +1,5 @@
+* Port list on two lines
+.subckt zpg_inv_1 A Y VPWR VGND
++ KAPWR KAGND VPB VNB
+R1 A Y 1k
+.ends zpg_inv_1
