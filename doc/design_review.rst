@@ -80,7 +80,10 @@ its order.
        setup and hold use a 3 by 3 grid, and budgets hold on 2 cores. CI
        prints each step's time, and one CI block holds a 1:1 part and a 3:1
        part.
-     - Comes with the characteriser. Not covered yet.
+     - ``char/`` runs one ngspice process for each cell and corner, and CI
+       prints the characterisation time of each cell and corner and the time
+       of each CI step. The flip-flop's 3 by 3 setup and hold grid and the CI
+       block come with their parts.
    * - 6
      - medium
      - Yosys's dfflibmap rejects a flip-flop that has an extra pin such as
@@ -118,9 +121,10 @@ its order.
        to 1.79 V through gmin alone.
      - The ``[spice]`` table of ``signoff/zpg.toml`` sets gmin=1e-15, and
        the characteriser reads the option from there.
-     - Comes with the characteriser and the switch bench, with a test that
-       compares the off current of a 10 um switch with a hand value. Not
-       covered yet.
+     - ``tests/test_char_inputs.py`` reads gmin from ``[spice]``, and
+       ``tests/test_char_reference.py`` compares zpg_inv_1's leakage in each
+       input state with the off current of its devices at gmin=1e-15. The
+       test of a 10 um switch's off current comes with the switch bench.
 
 Cases of the second review
 --------------------------

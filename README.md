@@ -12,8 +12,8 @@ Run every command from the project's root.
 
 | command | what it does |
 |---|---|
-| `make` | exports each cell's netlist from its xschem schematic into `cells/NAME/`, draws the layouts with Magic into `build/gds/`, writes the LEF into `build/lef/` and copies it to `lef/` |
-| `make test` | runs the unit tests, rebuilds every cell and runs the whole sign-off, `signoff run signoff/zpg.toml` |
+| `make` | exports each cell's netlist from its xschem schematic into `cells/NAME/`, draws the layouts with Magic into `build/gds/`, copies the LEF to `lef/`, characterises the cells on the netlists that `signoff extract` writes, copies the Liberty files to `lib/` and writes the Verilog models |
+| `make test` | rebuilds every view into `build/`, runs the unit tests and runs the whole sign-off, `signoff run signoff/zpg.toml`, which compares the committed views with the rebuilt ones |
 | `make cell CELL=zpg_inv_1` | draws one cell and runs signoff's drawn and rebuilt checks, while you work on it |
 
 ## Sign-off
@@ -27,7 +27,22 @@ The `signoff` command judges the library against `signoff/zpg.toml`, which inclu
 | SIGNOFF PARTIAL | `--only` left checks out, as `make cell` does. |
 | SIGNOFF FAIL | An item failed that is not on the pending list. |
 
-A whole run cannot end SIGNOFF PASS yet, because the Liberty files and most cells of the design are still to be built.
+A whole run cannot end SIGNOFF PASS yet, because most cells, the benches and the routed block are still to be built.
+
+## Characterisation
+
+`char/` characterises each cell at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C) of the specification into `lib/zpg12_tt.lib` and `lib/zpg12_ss.lib`. It simulates the netlist that `signoff extract` writes, with the kit's combined models and the ngspice options of `[spice]` in `signoff/zpg.toml`. Each cell and corner is one ngspice process on one thread.
+
+| figure | how it is measured |
+|---|---|
+| delay | input 50% to output 50%, with a straight input ramp |
+| transition | output 20% to 80% |
+| grid | 7 input slews from 0.01 to 1.5 ns by 7 loads from 0.0005 to 0.155 pF, with a midpoint added on each axis wherever linear interpolation misses it by more than 1% |
+| pin capacitance | charge drawn from the input source over one edge, divided by VDD |
+| internal energy | energy from the supplies over one edge, less leakage, and less the load's C VDD squared on a rising output |
+| leakage | supply power in each static input state |
+
+The characteriser tightens ngspice's time-step control beyond the `[spice]` options (reltol=1e-5, trtol=0.3), because a 10 ps output edge needs sub-picosecond steps for its 20 to 80% time. The Verilog models in `cells/NAME/NAME.v` are written by `char/verilog.py` and take their delays from the tt Liberty file at 50 ps input slew and a load of four of the cell's own inputs. `reports/kit_comparison.md` compares zpg_inv_1 with the kit's sky130_fd_sc_hd__inv_1.
 
 ## Cells
 
