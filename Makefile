@@ -53,7 +53,12 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # Build first, because the reference tests simulate the extracted netlists
-test: built unit signoff
+test:
+	@for step in built unit signoff; do \
+	  begin=$$SECONDS; \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "--- make $$step: $$((SECONDS - begin)) s"; \
+	done
 
 clean:
 	rm -rf $(BUILD)
