@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from contextlib import contextmanager
 from pathlib import Path
 
 from layout import template
@@ -42,17 +43,36 @@ class Cell:
         self.commands = []
         self.hints = {}
         self.ports = []
+        self.origin = 0.0
+        self.span = None
+
+    # Placement of a part drawn in its own coordinates
+    @contextmanager
+    def placed(self, x, width, mirror=False):
+        """Draw a part of `width` at `x`, mirrored about its own middle if asked."""
+        saved = (self.origin, self.span)
+        self.origin, self.span = x, (width if mirror else None)
+        try:
+            yield self
+        finally:
+            self.origin, self.span = saved
+
+    def box(self, x1, y1, x2, y2):
+        if self.span is None:
+            return self.origin + x1, y1, self.origin + x2, y2
+        return self.origin + self.span - x2, y1, self.origin + self.span - x1, y2
 
     # Drawing
     def paint(self, layer, x1, y1, x2, y2):
         if x2 <= x1 or y2 <= y1:
             raise ValueError(f"{self.name}: empty {layer} box {x1} {y1} {x2} {y2}")
+        x1, y1, x2, y2 = self.box(x1, y1, x2, y2)
         self.commands.append(f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
         self.commands.append(f"paint {layer}")
 
     def hint(self, mask, x1, y1, x2, y2):
         """Add a mask hint (NSDM, PSDM, HVTP), which Magic writes to GDS as drawn."""
-        box = [template.snap(v) for v in (x1, y1, x2, y2)]
+        box = [template.snap(v) for v in self.box(x1, y1, x2, y2)]
         self.hints.setdefault(mask, []).append(box)
 
     def port(self, name, layer, x1, y1, x2, y2, use="signal", direction="inout", shape=None):
@@ -60,6 +80,7 @@ class Cell:
         if name not in self.ports:
             self.ports.append(name)
         index = self.ports.index(name) + 1
+        x1, y1, x2, y2 = self.box(x1, y1, x2, y2)
         self.commands.append(f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
         self.commands.append(f"label {name} FreeSans 0.1um 0 0 0 c {layer}")
         self.commands.append("port make")

@@ -39,12 +39,13 @@ def body_ports(cell):
     cell.port("VNB", "pwell", middle - 0.05, 0.05, middle + 0.05, 0.15, use="ground")
 
 
-def logic_implants(cell):
+def logic_implants(cell, width=None):
     """Run n+ below and p+ with high-Vt above the well edge, out to both sides."""
+    width = cell.width if width is None else width
     lower, upper = template.LOWER_BAND, template.UPPER_BAND
-    cell.hint("NSDM", 0, lower[0], cell.width, lower[1])
-    cell.hint("PSDM", 0, upper[0], cell.width, upper[1])
-    cell.hint("HVTP", 0, upper[0], cell.width, upper[1])
+    cell.hint("NSDM", 0, lower[0], width, lower[1])
+    cell.hint("PSDM", 0, upper[0], width, upper[1])
+    cell.hint("HVTP", 0, upper[0], width, upper[1])
 
 
 def tap_implants(cell):
