@@ -18,6 +18,11 @@ PAD = 0.32
 VIA1 = 0.26
 STRAP_WIDTH = 0.26
 STRAP_MARGIN = 0.14
+JUMPER_WIDTH = 0.32
+MCON_END = 0.06
+MCON_PITCH = 0.36
+VIA1_END = 0.03
+VIA1_PITCH = 0.40
 
 
 @dataclass(frozen=True)
@@ -42,14 +47,14 @@ class Polarity:
 
 # Header: pfet_01v8_hvt from KAPWR (true VDD) to VPWR, gate SLEEP
 HEADER = Polarity(name="hdr", gate_pin="SLEEP", diff="pdiff", contact="pdiffc",
-                  device="pfethvt", fingers=6, diff_y=(2.30, 3.80), gate_y=(GATE_BAR[1], 3.93),
+                  device="pfethvt", fingers=6, diff_y=(2.18, 3.84), gate_y=(GATE_BAR[1], 3.97),
                   supply_track=template.KAPWR_TRACK,
                   pad_y=(template.KAPWR_TRACK[1] - PAD, template.KAPWR_TRACK[1]),
                   rail=template.VPWR_RAIL)
 
 # Footer: nfet_01v8 from KAGND (true VSS) to VGND, gate SLEEP_B
 FOOTER = Polarity(name="ftr", gate_pin="SLEEP_B", diff="ndiff", contact="ndiffc",
-                  device="nfet", fingers=4, diff_y=(0.50, 1.60), gate_y=(0.37, GATE_BAR[0]),
+                  device="nfet", fingers=4, diff_y=(0.24, 1.66), gate_y=(0.11, GATE_BAR[0]),
                   supply_track=template.KAGND_TRACK,
                   pad_y=(template.KAGND_TRACK[0], template.KAGND_TRACK[0] + PAD),
                   rail=template.VGND_RAIL)
@@ -69,29 +74,69 @@ def background(cell, width):
         cell.paint("metal1", 0, bottom, width, top)
 
 
-def contact_column(cell, polarity, x, source):
-    """Contacts of one diffusion column, with li1 to a supply pad or to the rail."""
+def row(span, size, pitch):
+    """Centres of as many contacts of `size` at `pitch` as fit in a span, centred in it."""
+    count = int((span[1] - span[0] - size) / pitch + 1e-9) + 1
+    first = (span[0] + span[1] - size - (count - 1) * pitch) / 2 + size / 2
+    return [template.snap(first + i * pitch) for i in range(count)]
+
+
+def source_strip(polarity):
+    """Lowest and highest edge of a source's met1, from the diffusion to the pad."""
+    low, high = polarity.diff_y
+    if middle(polarity.pad_y) > middle(polarity.diff_y):
+        return min(low, polarity.pad_y[0]), polarity.pad_y[1]
+    return polarity.pad_y[0], max(high, polarity.pad_y[1])
+
+
+def contact_column(cell, polarity, x, source, strapped=True):
+    """One diffusion column: contacts, li1 to the rail or pad, and a met1 strip over it.
+
+    li1 alone would add tens of ohms, so met1 strips with rows of mcon carry
+    the current over the diffusion. Only the short hop of a drain under the
+    always-on track stays on li1.
+    """
     low, high = polarity.diff_y
     centres = p.contact_column(cell, polarity.contact, x, low + 0.04, high - 0.04)
     bottom = centres[0] - p.CONTACT / 2 - 0.08
     top = centres[-1] + p.CONTACT / 2 + 0.08
-    target = middle(polarity.pad_y if source else polarity.rail)
-    above = target > middle(polarity.diff_y)
-    if source and above:
-        top = max(top, target + p.CONTACT / 2)
-    elif source:
-        bottom = min(bottom, target - p.CONTACT / 2)
-    elif above:
-        top = template.HEIGHT - template.LI_EDGE_MARGIN
-    else:
-        bottom = template.LI_EDGE_MARGIN
+    rail = middle(polarity.rail)
+    above = rail > middle(polarity.diff_y)
+    if not source:
+        if above:
+            top = template.HEIGHT - template.LI_EDGE_MARGIN
+        else:
+            bottom = template.LI_EDGE_MARGIN
     cell.paint("locali", x - p.CONTACT / 2, bottom, x + p.CONTACT / 2, top)
-    p.contact(cell, "viali", x, target)
 
+    # Strip over the diffusion, kept off the always-on bus for a drain
+    if source:
+        strip = source_strip(polarity)
+        left, right = x - CONTACT_OFFSET, x + STRAP_WIDTH / 2
+    else:
+        bus = polarity.pad_y
+        strip = (low, bus[0] - template.MET1_SPACING) if above else \
+            (bus[1] + template.MET1_SPACING, high)
+        left, right = x - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2
+        p.contact(cell, "viali", x, rail)
+    cell.paint("metal1", left, strip[0], right, strip[1])
+    inner = (max(strip[0], bottom) + MCON_END, min(strip[1], top) - MCON_END)
+    for y in row(inner, p.CONTACT, MCON_PITCH):
+        p.contact(cell, "viali", x, y)
 
-def supply_pad(cell, polarity, left, right):
-    """Widen the always-on track into a landing for mcon and via1."""
-    cell.paint("metal1", left, polarity.pad_y[0], right, polarity.pad_y[1])
+    # Take the source up to its met2 strap, and the drain over the bus to its rail on met2
+    if source and not strapped:
+        return
+    for y in row((strip[0] + VIA1_END, strip[1] - VIA1_END), VIA1, VIA1_PITCH):
+        cell.paint("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+    if source:
+        cell.paint("metal2", x - STRAP_WIDTH / 2, STRAP_MARGIN,
+                   x + STRAP_WIDTH / 2, template.HEIGHT - STRAP_MARGIN)
+        return
+    rail_bottom, rail_top = polarity.rail
+    cell.paint("via1", x - VIA1 / 2, rail_bottom, x + VIA1 / 2, rail_top)
+    jumper = (strip[0], rail_top) if above else (rail_bottom, strip[1])
+    cell.paint("metal2", x - JUMPER_WIDTH / 2, jumper[0], x + JUMPER_WIDTH / 2, jumper[1])
 
 
 def draw_slice(cell, polarity):
@@ -105,6 +150,9 @@ def draw_slice(cell, polarity):
     low, high = polarity.diff_y
     cell.paint(polarity.diff, 0, low, width, high)
     cell.paint("poly", 0, GATE_BAR[0], width, GATE_BAR[1])
+
+    # Widen the always-on track into a bus along the whole slice
+    cell.paint("metal1", 0, polarity.pad_y[0], width, polarity.pad_y[1])
     for k in range(polarity.fingers):
         x = CONTACT_OFFSET + k * FINGER_PITCH
         gate = GATE_OFFSET + k * FINGER_PITCH
@@ -113,17 +161,6 @@ def draw_slice(cell, polarity):
         cell.paint(polarity.device, gate - GATE_LENGTH / 2, low, gate + GATE_LENGTH / 2, high)
         source = k % 2 == 0
         contact_column(cell, polarity, x, source)
-        if source:
-            supply_pad(cell, polarity, x - CONTACT_OFFSET, x + VIA1 / 2)
-            strap(cell, polarity, x)
-
-
-def strap(cell, polarity, x):
-    """Bring the true supply up to a met2 strap through via1."""
-    y = middle(polarity.pad_y)
-    cell.paint("via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
-    cell.paint("metal2", x - STRAP_WIDTH / 2, STRAP_MARGIN,
-               x + STRAP_WIDTH / 2, template.HEIGHT - STRAP_MARGIN)
 
 
 def draw_end(cell, polarity):
@@ -131,8 +168,9 @@ def draw_end(cell, polarity):
     background(cell, END_WIDTH)
     low, high = polarity.diff_y
     cell.paint(polarity.diff, 0, low, END_DIFF, high)
-    contact_column(cell, polarity, END_CONTACT, True)
-    supply_pad(cell, polarity, 0, END_CONTACT + VIA1 / 2)
+    cell.paint("metal1", 0, *source_strip(polarity)[:1], END_CONTACT + STRAP_WIDTH / 2,
+               source_strip(polarity)[1])
+    contact_column(cell, polarity, END_CONTACT, True, strapped=False)
 
     # Gate bar and its pin
     cell.paint("poly", 0, GATE_BAR[0], 0.75, GATE_BAR[1])

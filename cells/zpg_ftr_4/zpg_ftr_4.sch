@@ -1,7 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2
 * Footer switch array of four slices
 *
-* nfet_01v8 fingers from KAGND to VGND, gated by SLEEP_B; end cells add no device.
+* nfet_01v8 fingers from KAGND to VGND, gated by SLEEP_B. The end cells add no device.
+* Written by cells/switch_schematics.py; edit that script, not this file.
 * The sim_pinnumber attributes fix the .subckt port order:
 * SLEEP_B VPWR VGND KAPWR KAGND VPB VNB
 }
@@ -16,7 +17,7 @@ N 20 -30 20 -80 {lab=VGND}
 N -20 0 -80 0 {lab=SLEEP_B}
 N 20 0 80 0 {lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-W=1.1
+W=1.42
 L=0.15
 nf=1
 mult=16

@@ -1,7 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2
 * Header switch array of four slices
 *
-* pfet_01v8_hvt fingers from KAPWR to VPWR, gated by SLEEP; end cells add no device.
+* pfet_01v8_hvt fingers from KAPWR to VPWR, gated by SLEEP. The end cells add no device.
+* Written by cells/switch_schematics.py; edit that script, not this file.
 * The sim_pinnumber attributes fix the .subckt port order:
 * SLEEP VPWR VGND KAPWR KAGND VPB VNB
 }
@@ -16,7 +17,7 @@ N 20 30 20 80 {lab=VPWR}
 N -20 0 -80 0 {lab=SLEEP}
 N 20 0 80 0 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1
-W=1.5
+W=1.66
 L=0.15
 nf=1
 mult=24

@@ -1,7 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2
 * Header switch end cell
 *
-* No devices: it closes the diffusion and carries the SLEEP pin.
+* No device. It closes the diffusion and carries the SLEEP pin.
+* Written by cells/switch_schematics.py; edit that script, not this file.
 * The sim_pinnumber attributes fix the .subckt port order:
 * SLEEP VPWR VGND KAPWR KAGND VPB VNB
 }
