@@ -1,6 +1,6 @@
 # Wakerail library build
 
-CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1
+CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1 zpg_hdr_4 zpg_ftr_4
 PYTHON ?= python3
 BUILD := build
 SHELL := bash

@@ -31,6 +31,8 @@ class Cell:
     pg_pins: tuple = ()
     footprint: str = ""
     physical: bool = False
+    switch: bool = False
+    input_supplies: tuple = ("VPWR", "VGND")
     attributes: dict = field(default_factory=dict)
 
 
@@ -61,6 +63,22 @@ CELLS = {
         pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
         physical=True,
         attributes={"dont_touch": "true", "dont_use": "true", "is_physical_only": "true"},
+    ),
+    "zpg_hdr_4": Cell(
+        name="zpg_hdr_4",
+        inputs=("SLEEP",),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        switch=True,
+        input_supplies=("KAPWR", "KAGND"),
+        attributes={"dont_touch": "true", "dont_use": "true"},
+    ),
+    "zpg_ftr_4": Cell(
+        name="zpg_ftr_4",
+        inputs=("SLEEP_B",),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        switch=True,
+        input_supplies=("KAPWR", "KAGND"),
+        attributes={"dont_touch": "true", "dont_use": "true"},
     ),
 }
 

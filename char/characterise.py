@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from char import cells as library
-from char import combinational, config, liberty
+from char import combinational, config, liberty, switch
 
 GENERATOR = "char/characterise.py from the netlists of signoff extract"
 
@@ -34,8 +34,9 @@ def run_one(name, corner_name, build):
     netlist = config.extracted_netlist(name, Path(build) / "extracted")
     ports = config.subckt_ports(netlist, name)
     folder = Path(build) / "char" / corner_name / name
-    result = combinational.characterise(cell, corner, netlist.resolve(), ports,
-                                        config.spice_options(), config.model_library(), folder)
+    kind = switch if cell.switch else combinational
+    result = kind.characterise(cell, corner, netlist.resolve(), ports, config.spice_options(),
+                               config.model_library(), folder)
     return name, corner_name, result, time.monotonic() - started
 
 

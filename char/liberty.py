@@ -83,8 +83,7 @@ def cell_text(cell, area, result, vdd):
     pins = [name for name in cell.pg_pins]
     for name in pins:
         lines += pg_pin(name, vdd)
-    power = "VPWR" if "VPWR" in pins else None
-    ground = "VGND" if "VGND" in pins else None
+    power, ground = cell.input_supplies
 
     # Inputs
     if result:
