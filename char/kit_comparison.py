@@ -122,6 +122,9 @@ def report(sections):
              "To write it again, run `PYTHONPATH=. python3 -m char.kit_comparison`.", "",
              f"The kit has no zpg12-height cells, so this compares one inverter each: {OURS} "
              f"with the kit's {KIT}.", "",
+             "The kit has no power switch cell, so the header and footer arrays (zpg_hdr_4 and "
+             "zpg_ftr_4) have no counterpart here; their datasheets in doc/cells/ give their own "
+             "figures.", "",
              f"You read delay, transition and energy at one point: input slew {INPUT_SLEW:g} ns "
              f"({INPUT_SLEW * 1000:g} ps) and a load of four of the cell's own inputs ({LOAD_INPUTS} times the "
              "capacitance of its own input pin, each cell its own), by bilinear interpolation in "
