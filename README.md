@@ -51,8 +51,12 @@ The characteriser tightens ngspice's time-step control beyond the `[spice]` opti
 | zpg_inv_1 | Y = !A | 3 | 1.38 | A, Y, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
 | zpg_tap_1 | ties the n-well to KAPWR and the substrate to KAGND | 1 | 0.46 | VPWR, VGND, KAPWR, KAGND |
 | zpg_fill_1 | filler without devices | 1 | 0.46 | VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_hdr_4 | header switch, 24 pfet_01v8_hvt fingers from KAPWR to VPWR, on while SLEEP is low | 28 | 12.88 | SLEEP, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_ftr_4 | footer switch, 16 nfet_01v8 fingers from KAGND to VGND, on while SLEEP_B is high | 20 | 9.20 | SLEEP_B, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
 
-The signal pins of zpg_inv_1 are on li1, and met2 is left free over every cell for the block's power straps. Logic cells have no well ties, so you must place a zpg_tap_1 at most 15 um from any cell along each well.
+The signal pins of zpg_inv_1 are on li1, and met2 is left free over every logic cell for the block's power straps.
+
+A switch array is an end cell, four slices and a mirrored end cell (zpg_hdr_slice, zpg_hdr_end, zpg_ftr_slice and zpg_ftr_end, drawn by `layout/switch.py`). Neighbouring slices share their outer diffusion, so a lone slice is not a legal cell and signoff checks the slices inside their array. You place header arrays only in header-connected rows and footer arrays only in footer-connected rows. The true supply enters each array on met2 straps over its source columns as well as on the KAPWR or KAGND track, and the block's power network must reach those straps. The datasheets in `doc/cells/` give the on-resistance and off current measured by `benches/switch.sp`. Logic cells have no well ties, so you must place a zpg_tap_1 at most 15 um from any cell along each well.
 
 ## Layout of the repository
 
