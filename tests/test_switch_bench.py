@@ -263,6 +263,6 @@ def test_ten_one_um_nfet_fingers_leak_ten_times_one_and_gmin_adds_vdd_times_gmin
     print(f"ten 1 um fingers at gmin={GMIN:g}: {low['fingers']:.4g} A; hand value {hand:.4g} A; "
           f"at gmin={LOOSE_GMIN:g} gmin adds {added:.4g} A")
 
-    # Check the hand value within one model bin, and gmin's own share
+    # Check the hand value within one model bin, and gmin's share, which m multiplies
     assert abs(low["fingers"] / hand - 1) < LINEAR_TOLERANCE
-    assert abs(added / (VDD * LOOSE_GMIN) - 1) < GMIN_TOLERANCE
+    assert abs(added / (10 * VDD * LOOSE_GMIN) - 1) < GMIN_TOLERANCE
