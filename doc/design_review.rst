@@ -123,8 +123,13 @@ its order.
        the characteriser reads the option from there.
      - ``tests/test_char_inputs.py`` reads gmin from ``[spice]``, and
        ``tests/test_char_reference.py`` compares zpg_inv_1's leakage in each
-       input state with the off current of its devices at gmin=1e-15. The
-       test of a 10 um switch's off current comes with the switch bench.
+       input state with the off current of its devices at gmin=1e-15.
+       ``tests/test_switch_bench.py`` compares the switch arrays' off
+       current with lone devices, and ten 1 um nfet_01v8 fingers with ten
+       times one at gmin=1e-15 and 1e-12. Its check of a single 10 um
+       device against ten 1 um devices misses, because the kit's model bins
+       are not linear in width; it is kept as an expected failure and listed
+       in ``signoff/pending``.
 
 Cases of the second review
 --------------------------
