@@ -90,6 +90,12 @@ class Cell:
         if shape:
             self.commands.append(f"port {name} shape {shape}")
 
+    def label(self, name, layer, x1, y1, x2, y2):
+        """Name a net with a label that is not a port."""
+        x1, y1, x2, y2 = self.box(x1, y1, x2, y2)
+        self.commands.append(f"box values {um(x1)} {um(y1)} {um(x2)} {um(y2)}")
+        self.commands.append(f"label {name} FreeSans 0.1um 0 0 0 c {layer}")
+
     # Output
     def save_script(self, mag_path):
         lines = [f"# {self.name}: drawn by its layout script",
