@@ -1,5 +1,6 @@
 # Switch schematic writer
 
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,11 +97,12 @@ def schematic(name, title, note, pins, device):
 
 
 def main():
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else CELLS
     for name, (title, note, pins, device) in CELL_TABLE.items():
-        path = CELLS / name / f"{name}.sch"
+        path = root / name / f"{name}.sch"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(schematic(name, title, note, pins, device))
-        print(f"switch schematics: wrote {path.relative_to(ROOT)}", flush=True)
+        print(f"switch schematics: wrote {path}", flush=True)
 
 
 if __name__ == "__main__":

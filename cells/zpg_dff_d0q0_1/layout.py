@@ -52,12 +52,14 @@ COLUMNS = [
     ("gate", "g4", ("ckb", 0.64, 0.15), ("ck", 0.42, 0.15)),
     ("contact", "u4", "-", "-", 0.395),
     ("gate", "g5", ("m2", 0.64, 0.15), ("m2", 0.42, 0.15)),
-    ("contact", "c5", "KAPWR", "VSSV|KAGND", 0.84),
+    ("contact", "c5", "KAPWR", "KAGND", 0.39),
     ("gate", "g6", ("m2", 0.64, 0.15), ("m2", 0.64, 0.25)),
     ("contact", "u6", "-", "-", 0.31),
     ("gate", "g7", ("ckb", 0.64, 0.15), ("ck", 0.64, 0.25)),
     ("contact", "c7", "s1", "s1", 0.33),
-    ("gate", "g8", ("s2", 0.42, 0.5), ("s2", 0.42, 0.5)),
+    ("gate", "g8k", ("-", 0.42, 0.0), ("ckb", 0.42, 0.15)),
+    ("contact", "u8", "-", "-", 0.44),
+    ("gate", "g8", ("s2", 0.42, 0.15), ("s2", 0.42, 0.15)),
     ("contact", "c8", "KAPWR", "KAGND", 0.395),
     ("gate", "g9", ("s1", 0.64, 0.15), ("s1", 0.42, 0.15)),
     ("end", "s2", "s2"),
@@ -80,7 +82,8 @@ PADS = {
     "g1": [("N", 0.125)], "g2": [("P", -0.125)],
     "g3": [("N", -0.215), ("P", 0.215)], "g4": [("N", 0.125), ("P", 0.125)],
     "g5": [("P", 0.06)], "g6": [("P", -0.05)],
-    "g7": [("N", -0.09), ("P", -0.125)], "g8": [("P", 0.0)], "g9": [("N", -0.125)],
+    "g7": [("N", -0.09), ("P", -0.125)], "g8k": [("N6", 0.10)], "g8": [("P", 0.0)],
+    "g9": [("N", -0.125)],
     "g10": [("N", 0.125)], "g11": [("P", -0.125)],
     "g12": [("N", -0.125)], "g13": [("N", 0.125)],
 }
@@ -229,14 +232,18 @@ def device_rows(cell, plan):
         top, bottom = region["P"], region["N"]
         p_low, _ = row_span("P", top[1])
         _, n_high = row_span("N", bottom[1])
-        cell.paint("poly", centre - top[2] / 2, p_low - ENDCAP, centre + top[2] / 2, P_TOP + ENDCAP)
-        cell.paint("poly", centre - bottom[2] / 2, N_BOTTOM - ENDCAP, centre + bottom[2] / 2,
-                   n_high + ENDCAP)
+        if top[0] != "-":
+            cell.paint("poly", centre - top[2] / 2, p_low - ENDCAP, centre + top[2] / 2,
+                       P_TOP + ENDCAP)
+        if bottom[0] != "-":
+            cell.paint("poly", centre - bottom[2] / 2, N_BOTTOM - ENDCAP, centre + bottom[2] / 2,
+                       n_high + ENDCAP)
         if top[0] == bottom[0]:
             half = min(top[2], bottom[2]) / 2
             cell.paint("poly", centre - half, n_high, centre + half, p_low)
         for row, offset in PADS[name]:
-            y = PAD_P if row == "P" else PAD_N
+            y = {"P": PAD_P, "N": PAD_N, "N6": TRACK_6}[row]
+            row = row[0]
             x = centre + offset
             if top[0] != bottom[0]:
                 length = top[2] if row == "P" else bottom[2]
@@ -323,7 +330,8 @@ def routing(cell, plan, columns, pads):
     vssv = sorted(x for row, x, low, high in spans["VSSV"])
     for x in vssv:
         mcon(cell, x, ACCESS_N)
-    wire(cell, ACCESS_N, vssv[0], vssv[-1])
+    if len(vssv) > 1:
+        wire(cell, ACCESS_N, vssv[0], vssv[-1])
     via(cell, vssv[0], ACCESS_N, "x")
     cell.paint("metal2", vssv[0] - 0.13, ACCESS_N - 0.16, vssv[0] + 0.13, ACCESS_P + 0.13)
     vddv = sorted(x for row, x, low, high in spans["VDDV"])
@@ -334,6 +342,7 @@ def routing(cell, plan, columns, pads):
     cell.paint("metal2", vddv[-1] - 0.13, ACCESS_N - 0.16, vddv[-1] + 0.13, ACCESS_P + 0.16)
 
     # ckb on the upper middle track; the TG's n gate comes up on met2
+    mcon(cell, pad[("g8k", "N")][0], TRACK_6)
     ckb_drops = [pad[("g4", "P")][0], pad[("g7", "P")][0], pad[("g11", "P")][0]]
     for x in ckb_drops:
         cell.paint("locali", x - CONTACT / 2, TRACK_6 - 0.085, x + CONTACT / 2, PAD_P)
