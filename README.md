@@ -29,6 +29,10 @@ The `signoff` command judges the library against `signoff/zpg.toml`, which inclu
 
 A whole run cannot end SIGNOFF PASS yet, because most cells, the benches and the routed block are still to be built.
 
+## Clock protocol
+
+Hold CLK low at every zpg flip-flop from before SLEEP rises until wake-up has completed. A raw clock that is high when SLEEP falls reaches the flip-flop as a rising edge while D still holds its sleep level, and a clock edge that meets SLEEP's rising edge can leave a runt pulse. Both lose the stored state (`benches/retention_illegal.sp`). The block holds CLK low with a forcing-low cell on its clock input until the always-on clock gate of release 2 exists.
+
 ## Characterisation
 
 `char/` characterises each cell at the corners tt (1.80 V, 25 C) and ss (1.60 V, 100 C) of the specification into `lib/zpg12_tt.lib` and `lib/zpg12_ss.lib`. It simulates the netlist that `signoff extract` writes, with the kit's combined models and the ngspice options of `[spice]` in `signoff/zpg.toml`. Each cell and corner is one ngspice process on one thread.
@@ -53,6 +57,7 @@ The characteriser tightens ngspice's time-step control beyond the `[spice]` opti
 | zpg_fill_1 | filler without devices | 1 | 0.46 | VPWR, VGND, KAPWR, KAGND, VPB, VNB |
 | zpg_hdr_4 | header switch, 24 pfet_01v8_hvt fingers from KAPWR to VPWR, on while SLEEP is low | 28 | 12.88 | SLEEP, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
 | zpg_ftr_4 | footer switch, 16 nfet_01v8 fingers from KAGND to VGND, on while SLEEP_B is high | 20 | 9.20 | SLEEP_B, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_dff_d0q0_1 | D flip-flop, D low in sleep, Q forced low while SLEEP is high, state kept through sleep | 21 | 9.66 | D, CLK, SLEEP, Q, VPWR, VGND, KAPWR, KAGND, VDDV, VSSV, VPB, VNB |
 
 The signal pins of zpg_inv_1 are on li1, and met2 is left free over every logic cell for the block's power straps.
 

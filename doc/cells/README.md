@@ -6,3 +6,4 @@ Each datasheet here tells you what a cell is, its pins, the row type it may sit 
 |---|---|---|---|
 | zpg_hdr_4 | header switch array of four slices, pfet_01v8_hvt, gate SLEEP | header-connected only | [zpg_hdr_4](zpg_hdr_4.md) |
 | zpg_ftr_4 | footer switch array of four slices, nfet_01v8, gate SLEEP_B | footer-connected only | [zpg_ftr_4](zpg_ftr_4.md) |
+| zpg_dff_d0q0_1 | ZPG D flip-flop, D low in sleep, Q forced low | either | [zpg_dff_d0q0_1](zpg_dff_d0q0_1.md) |
