@@ -44,9 +44,11 @@ its order.
      - CLK must be low from before SLEEP rises until wake-up has completed.
        The protocol goes into the datasheets and the README with the
        flip-flop, and an always-on clock gate follows in release 2.
-     - Comes with the flip-flop and the retention bench, which runs the
-       protocol and keeps the two illegal phases as listed misses. Not
-       covered yet.
+     - ``benches/retention_cell.sp`` runs the protocol, and its clock_toggle
+       run toggles the raw clock through sleep. ``benches/retention_illegal.sp``
+       runs both illegal phases, ``tests/test_retention_post.py`` expects them
+       to lose the state, and ``signoff/pending`` lists them as misses until
+       the always-on clock gate exists.
    * - 3
      - high
      - A small load leaks about as much as the off switches, so the virtual
@@ -57,9 +59,11 @@ its order.
        and VSSV at VDD through 1 kohm until SLEEP falls. Only logic and
        storage nets are judged, and the retention fault must fail
        spec:retention_cell.
-     - Comes with the flip-flop and the retention bench (retention_cell,
-       retention_block and the retention fault at tt and ss). Not covered
-       yet.
+     - ``benches/retention_cell.sp`` holds the rails through 1 kohm and passes
+       spec:retention_cell at tt and ss. The fault
+       ``tests/faults/retention_on_virtual_rail.patch`` is caught by it at both
+       corners in every whole sign-off run. retention_block comes with the
+       block flow.
    * - 4
      - high
      - The rails of both forms stayed inside a 10% band, so the ZPG and the
