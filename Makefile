@@ -7,8 +7,7 @@ SHELL := bash
 export PYTHONPATH := $(CURDIR)
 
 CORNERS := tt ss
-# Cells that char/ characterises so far; the flip-flop's Liberty is still to come
-CHAR_CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1 zpg_hdr_4 zpg_ftr_4
+JOBS ?= $(shell nproc)
 
 .PHONY: all netlists layout lef extract char lib built dff cell signoff test unit clean
 
@@ -32,18 +31,18 @@ extract: layout
 	signoff extract signoff/zpg.toml $(CELLS)
 
 char: extract
-	$(PYTHON) -m char.characterise --cells $(CHAR_CELLS) --corners $(CORNERS) --build $(BUILD)
+	$(PYTHON) -m char.characterise --cells $(CELLS) --corners $(CORNERS) --build $(BUILD) --jobs $(JOBS)
 
 lib: char
 	cp $(BUILD)/lib/*.lib lib/
-	$(PYTHON) -m char.verilog --cells $(CHAR_CELLS) --lib lib/zpg12_tt.lib --out cells
+	$(PYTHON) -m char.verilog --cells $(CELLS) --lib lib/zpg12_tt.lib --out cells
 
 # Rebuild every view into build/ alone, for signoff to compare with the committed ones
 built: layout char
 	$(PYTHON) cells/switch_schematics.py $(BUILD)/schematics
 	$(PYTHON) cells/zpg_dff_d0q0_1/schematic.py $(BUILD)/schematics
 	bash cells/export_netlists.sh $(BUILD)/netlists
-	$(PYTHON) -m char.verilog --cells $(CHAR_CELLS) --lib $(BUILD)/lib/zpg12_tt.lib --out $(BUILD)/verilog
+	$(PYTHON) -m char.verilog --cells $(CELLS) --lib $(BUILD)/lib/zpg12_tt.lib --out $(BUILD)/verilog
 
 # Remake the flip-flop's views alone, for the retention fault's build
 dff:

@@ -8,11 +8,13 @@ POWER_TYPES = {
     "VGND": "primary_ground",
     "KAPWR": "backup_power",
     "KAGND": "backup_ground",
+    "VDDV": "internal_power",
+    "VSSV": "internal_ground",
     "VPB": "nwell",
     "VNB": "pwell",
 }
-POWER_PINS = {"VPWR", "KAPWR", "VPB"}
-GROUND_PINS = {"VGND", "KAGND", "VNB"}
+POWER_PINS = {"VPWR", "KAPWR", "VDDV", "VPB"}
+GROUND_PINS = {"VGND", "KAGND", "VSSV", "VNB"}
 
 
 @dataclass(frozen=True)
@@ -21,6 +23,22 @@ class Output:
     liberty: str
     verilog: str
     evaluate: object
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    """How a positive-edge flip-flop stores and forces its state.
+
+    `next_state` is the Liberty expression stored at the rising edge of
+    `clock`. While `forcing` is high the output shows `forced` instead of the
+    stored state.
+    """
+    clock: str
+    data: str
+    next_state: str
+    forcing: str
+    forced: bool
+    state: tuple = ("IQ", "IQN")
 
 
 @dataclass(frozen=True)
@@ -34,6 +52,12 @@ class Cell:
     switch: bool = False
     input_supplies: tuple = ("VPWR", "VGND")
     attributes: dict = field(default_factory=dict)
+    flip_flop: FlipFlop = None
+    pin_supplies: dict = field(default_factory=dict)
+
+    def supplies(self, pin):
+        """Related power and ground pin of a signal pin."""
+        return self.pin_supplies.get(pin, self.input_supplies)
 
 
 @dataclass(frozen=True)
@@ -79,6 +103,18 @@ CELLS = {
         switch=True,
         input_supplies=("KAPWR", "KAGND"),
         attributes={"dont_touch": "true", "dont_use": "true"},
+    ),
+    "zpg_dff_d0q0_1": Cell(
+        name="zpg_dff_d0q0_1",
+        inputs=("D", "CLK", "SLEEP"),
+        outputs=(Output("Q", "(IQ&!SLEEP)", "iq & ~SLEEP",
+                        lambda state: state["IQ"] and not state["SLEEP"]),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VDDV", "VSSV", "VPB", "VNB"),
+        footprint="zpg_dff_d0q0",
+        flip_flop=FlipFlop(clock="CLK", data="D", next_state="D", forcing="SLEEP", forced=False),
+        # Relate each pin to the rails of the stage it drives or comes from
+        pin_supplies={"D": ("KAPWR", "VSSV"), "CLK": ("KAPWR", "VSSV"),
+                      "SLEEP": ("VDDV", "KAGND"), "Q": ("VDDV", "KAGND")},
     ),
 }
 

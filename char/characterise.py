@@ -8,7 +8,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from char import cells as library
-from char import combinational, config, liberty, switch
+from char import combinational, config, liberty, sequential, switch
 
 GENERATOR = "char/characterise.py from the netlists of signoff extract"
 
@@ -34,7 +34,7 @@ def run_one(name, corner_name, build):
     netlist = config.extracted_netlist(name, Path(build) / "extracted")
     ports = config.subckt_ports(netlist, name)
     folder = Path(build) / "char" / corner_name / name
-    kind = switch if cell.switch else combinational
+    kind = switch if cell.switch else sequential if cell.flip_flop else combinational
     result = kind.characterise(cell, corner, netlist.resolve(), ports, config.spice_options(),
                                config.model_library(), folder)
     return name, corner_name, result, time.monotonic() - started
@@ -61,8 +61,10 @@ def main():
     # Run every cell and corner as its own process
     results = {}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        # Start the flip-flops first, because they take longest
+        order = sorted(args.cells, key=lambda name: library.cell(name).flip_flop is None)
         jobs = [pool.submit(run_one, name, corner, args.build)
-                for corner in args.corners for name in args.cells]
+                for name in order for corner in args.corners]
         for job in jobs:
             name, corner, result, seconds = job.result()
             results[(name, corner)] = result

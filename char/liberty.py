@@ -69,34 +69,16 @@ def pg_pin(name, vdd):
 
 def cell_text(cell, area, result, vdd):
     """Liberty group of one cell; `result` is None for a cell with no logic."""
-    lines = [f"  cell (\"{cell.name}\") {{", f"    area : {number(area)};"]
-    if cell.footprint:
-        lines.append(f"    cell_footprint : \"{cell.footprint}\";")
-    for key, value in cell.attributes.items():
-        lines.append(f"    {key} : {value};")
-    leak = result[1] if result else {}
-    if leak:
-        lines.append(f"    cell_leakage_power : {number(sum(leak.values()) / len(leak))};")
-        for condition, value in leak.items():
-            lines += ["    leakage_power () {", f"      value : {number(value)};",
-                      f"      when : \"{condition}\";", "    }"]
-    pins = [name for name in cell.pg_pins]
-    for name in pins:
-        lines += pg_pin(name, vdd)
+    if cell.flip_flop and result:
+        return flip_flop_text(cell, area, result, vdd)
+    lines = cell_head(cell, area, result[1] if result else {}, vdd)
     power, ground = cell.input_supplies
 
     # Inputs
     if result:
         tables, _, capacitance = result
         for pin in cell.inputs:
-            rise, fall = capacitance[pin]
-            lines += [f"    pin (\"{pin}\") {{", "      direction : \"input\";",
-                      f"      capacitance : {number((rise + fall) / 2)};",
-                      f"      rise_capacitance : {number(rise)};",
-                      f"      fall_capacitance : {number(fall)};",
-                      "      max_transition : 1.5;",
-                      f"      related_power_pin : \"{power}\";",
-                      f"      related_ground_pin : \"{ground}\";", "    }"]
+            lines += input_pin(cell, pin, capacitance[pin])
 
         # Outputs
         for output in cell.outputs:
@@ -110,21 +92,133 @@ def cell_text(cell, area, result, vdd):
                       f"      related_ground_pin : \"{ground}\";",
                       f"      power_down_function : \"(!{power} + {ground})\";"]
             for pin, arc in arcs:
-                template = f"table_{len(arc.slews)}x{len(arc.loads)}"
                 lines += ["      timing () {", f"        related_pin : \"{pin}\";",
                           f"        timing_sense : \"{library.sense_of(cell, pin, output.name)}\";",
-                          "        timing_type : \"combinational\";"]
-                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines.append(lut(kind, template, arc.slews, arc.loads, getattr(arc, kind), 8))
-                lines.append("      }")
-                lines += ["      internal_power () {", f"        related_pin : \"{pin}\";",
-                          lut("rise_power", f"energy_{len(arc.slews)}x{len(arc.loads)}",
-                              arc.slews, arc.loads, arc.rise_energy, 8),
-                          lut("fall_power", f"energy_{len(arc.slews)}x{len(arc.loads)}",
-                              arc.slews, arc.loads, arc.fall_energy, 8),
+                          "        timing_type : \"combinational\";", *timing_tables(arc, 8),
                           "      }"]
+                lines += ["      internal_power () {", f"        related_pin : \"{pin}\";",
+                          *energy_tables(arc, 8), "      }"]
             lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def cell_head(cell, area, leak, vdd):
+    """Area, footprint, attributes, leakage and pg pins, as every cell group opens."""
+    lines = [f"  cell (\"{cell.name}\") {{", f"    area : {number(area)};"]
+    if cell.footprint:
+        lines.append(f"    cell_footprint : \"{cell.footprint}\";")
+    for key, value in cell.attributes.items():
+        lines.append(f"    {key} : {value};")
+    if leak:
+        lines.append(f"    cell_leakage_power : {number(sum(leak.values()) / len(leak))};")
+        for condition, value in leak.items():
+            lines += ["    leakage_power () {", f"      value : {number(value)};",
+                      f"      when : \"{condition}\";", "    }"]
+    for name in cell.pg_pins:
+        lines += pg_pin(name, vdd)
+    return lines
+
+
+def input_pin(cell, pin, capacitance, extra=()):
+    """An input pin with its capacitance, rails and any further lines."""
+    rise, fall = capacitance
+    power, ground = cell.supplies(pin)
+    return [f"    pin (\"{pin}\") {{", "      direction : \"input\";",
+            f"      capacitance : {number((rise + fall) / 2)};",
+            f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};",
+            "      max_transition : 1.5;",
+            f"      related_power_pin : \"{power}\";",
+            f"      related_ground_pin : \"{ground}\";", *extra, "    }"]
+
+
+def constraint(kind, template, index, matrix, indent):
+    """A constraint table over one or two slew indices."""
+    pad = " " * indent
+    lines = [f"{pad}{kind} (\"{template}\") {{"]
+    for position, values in enumerate(index, 1):
+        lines.append(f"{pad}  index_{position} ({row(values)});")
+    matrix = numpy.asarray(matrix)
+    if matrix.ndim == 1:
+        lines.append(f"{pad}  values ({row(matrix)});")
+    else:
+        lines.append(values_block(matrix, indent + 2))
+    return lines + [f"{pad}}}"]
+
+
+def timing_tables(arc, indent):
+    template = f"table_{len(arc.slews)}x{len(arc.loads)}"
+    return [lut(kind, template, arc.slews, arc.loads, getattr(arc, kind), indent)
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+
+
+def energy_tables(arc, indent):
+    template = f"energy_{len(arc.slews)}x{len(arc.loads)}"
+    return [lut("rise_power", template, arc.slews, arc.loads, arc.rise_energy, indent),
+            lut("fall_power", template, arc.slews, arc.loads, arc.fall_energy, indent)]
+
+
+def flip_flop_text(cell, area, result, vdd):
+    """Liberty group of a flip-flop whose output a forcing pin can override."""
+    flop = cell.flip_flop
+    output = cell.outputs[0]
+    slews = list(result.constraint_slews)
+    grid = f"constraint_{len(slews)}x{len(slews)}"
+    lines = cell_head(cell, area, result.leakage, vdd)
+    lines += [f"    ff (\"{flop.state[0]}\", \"{flop.state[1]}\") {{",
+              f"      next_state : \"{flop.next_state}\";",
+              f"      clocked_on : \"{flop.clock}\";", "    }"]
+
+    # Write the data pin with its setup and hold
+    checks = []
+    for kind, tables in (("setup_rising", result.setup), ("hold_rising", result.hold)):
+        checks += ["      timing () {", f"        related_pin : \"{flop.clock}\";",
+                   f"        timing_type : \"{kind}\";"]
+        for edge in ("rise", "fall"):
+            checks += constraint(f"{edge}_constraint", grid, (slews, slews), tables[edge], 8)
+        checks.append("      }")
+    lines += input_pin(cell, flop.data, result.capacitance[flop.data], checks)
+
+    # Write the clock pin with its pulse widths
+    pulse = ["      clock : true;", "      timing () {", f"        related_pin : \"{flop.clock}\";",
+             "        timing_type : \"min_pulse_width\";"]
+    for edge in ("rise", "fall"):
+        pulse += constraint(f"{edge}_constraint", f"pulse_{len(slews)}", (slews,),
+                            result.pulse[edge], 8)
+    pulse.append("      }")
+    lines += input_pin(cell, flop.clock, result.capacitance[flop.clock], pulse)
+    lines += input_pin(cell, flop.forcing, result.capacitance[flop.forcing])
+
+    # Write the output with its clock and forcing arcs
+    power, ground = cell.supplies(output.name)
+    lines += [f"    pin (\"{output.name}\") {{", "      direction : \"output\";",
+              f"      function : \"{output.liberty}\";",
+              f"      max_capacitance : {number(max(result.clock.loads))};",
+              f"      related_power_pin : \"{power}\";",
+              f"      related_ground_pin : \"{ground}\";",
+              f"      power_down_function : \"(!{power} + {ground})\";"]
+    for pin, arc, sense, kind in ((flop.clock, result.clock, "non_unate", "rising_edge"),
+                                  (flop.forcing, result.forcing,
+                                   "positive_unate" if flop.forced else "negative_unate",
+                                   "combinational")):
+        lines += ["      timing () {", f"        related_pin : \"{pin}\";",
+                  f"        timing_sense : \"{sense}\";", f"        timing_type : \"{kind}\";",
+                  *timing_tables(arc, 8), "      }"]
+        lines += ["      internal_power () {", f"        related_pin : \"{pin}\";",
+                  *energy_tables(arc, 8), "      }"]
+    lines += ["    }", "  }"]
+    return lines
+
+
+def constraint_templates(sizes):
+    lines = []
+    for size in sorted(sizes):
+        lines += [f"  lu_table_template (\"constraint_{size}x{size}\") {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", "  }",
+                  f"  lu_table_template (\"pulse_{size}\") {{",
+                  "    variable_1 : related_pin_transition;", "  }"]
     return lines
 
 
@@ -158,12 +252,22 @@ def library_text(name, corner, entries, generator):
         lines.append(f"  voltage_map (\"{pin}\", {number(corner.vdd)});")
     for pin in ("VGND", "KAGND", "VNB"):
         lines.append(f"  voltage_map (\"{pin}\", 0);")
-    shapes = set()
-    for _, _, result in entries:
-        if result:
+
+    # Map the virtual rails only where a cell has them
+    used = {pin for cell, _, _ in entries for pin in cell.pg_pins}
+    for pin, volts in (("VDDV", corner.vdd), ("VSSV", 0)):
+        if pin in used:
+            lines.append(f"  voltage_map (\"{pin}\", {number(volts)});")
+    shapes, sizes = set(), set()
+    for cell, _, result in entries:
+        if result and cell.flip_flop:
+            shapes |= {(len(arc.slews), len(arc.loads)) for arc in (result.clock, result.forcing)}
+            sizes.add(len(result.constraint_slews))
+        elif result:
             for arc in result[0].values():
                 shapes.add((len(arc.slews), len(arc.loads)))
     lines += templates(shapes)
+    lines += constraint_templates(sizes)
     for cell, area, result in entries:
         lines += cell_text(cell, area, result, corner.vdd)
     lines.append("}")

@@ -317,8 +317,8 @@ def library_units(header, where):
             raise LibertyError(f"{where}: {name} is {found.get(name)}; the comparison needs {expected}")
 
 
-def read_library(path, cell):
-    """One cell of a Liberty file, with the library's name and leading comment."""
+def cell_group(path, cell):
+    """Library name, leading comment, one cell's group and the table templates of a Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"no Liberty file {path}")
@@ -342,5 +342,66 @@ def read_library(path, cell):
         raise LibertyError(f"{where}: cell {cell} appears {len(matches)} times")
     end = closing_brace(text, matches[0].end() - 1, f"{where} cell {cell}")
     group = only(parse(text[matches[0].start():end + 1], where).children("cell"), "cells", where)
-    return Library(path, opening.group(1), comment.group(1) if comment else "",
-                   cell_view(group, where, templates(header)))
+    return opening.group(1), comment.group(1) if comment else "", group, templates(header)
+
+
+def read_library(path, cell):
+    """One cell of a Liberty file, with the library's name and leading comment."""
+    path = Path(path)
+    name, comment, group, known = cell_group(path, cell)
+    return Library(path, name, comment, cell_view(group, path.name, known))
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """A constraint table over one or two slew indices."""
+    where: str
+    indices: tuple
+    values: tuple
+
+    def at(self, *slews):
+        """Linear or bilinear interpolation, never past the table's ends."""
+        if len(slews) != len(self.indices):
+            raise LibertyError(f"{self.where}: {len(slews)} slews for a table of "
+                               f"{len(self.indices)} indices")
+        if len(slews) == 1:
+            return measure.interpolate(self.indices[0], self.values, slews[0])
+        return measure.bilinear(*self.indices, self.values, *slews)
+
+
+def constraint(group, where, known):
+    """One constraint table: each index a slew, and its values."""
+    where = f"{where} {group.kind}"
+    variables = known.get(group.name)
+    if variables is None:
+        raise LibertyError(f"{where}: template {group.name!r} is not defined in the library")
+    variables = [variable for variable in variables if variable]
+    if not variables or any(not variable.endswith("_pin_transition") for variable in variables):
+        raise LibertyError(f"{where}: template {group.name} has variables "
+                           f"{', '.join(map(str, variables))}; a constraint needs pin slews")
+
+    # Read the indices
+    indices = []
+    for position in range(1, len(variables) + 1):
+        found = group.complex_values(f"index_{position}")
+        if len(found) != 1 or len(found[0]) != 1:
+            raise LibertyError(f"{where}: needs one index_{position} of its own")
+        index = numbers(found[0][0], f"{where} index_{position}")
+        if len(index) < 2 or any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise LibertyError(f"{where}: index_{position} must rise strictly and hold two or "
+                               "more points")
+        indices.append(index)
+
+    # Read the values, one row per point of index_1 when there are two indices
+    found = group.complex_values("values")
+    if len(found) != 1:
+        raise LibertyError(f"{where}: needs one values attribute, has {len(found)}")
+    rows = [numbers(text, f"{where} values row {count}") for count, text in enumerate(found[0], 1)]
+    if len(indices) == 1:
+        if len(rows) != 1 or len(rows[0]) != len(indices[0]):
+            raise LibertyError(f"{where}: values do not fit index_1 of {len(indices[0])} points")
+        return Constraint(where, tuple(indices), rows[0])
+    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+        raise LibertyError(f"{where}: values do not fit indices of {len(indices[0])} by "
+                           f"{len(indices[1])} points")
+    return Constraint(where, tuple(indices), tuple(rows))
