@@ -67,6 +67,25 @@ The master feedback pulls down to KAGND rather than VSSV, because it is off in s
 | slave keeper | 0.42 / 0.15 | two of 0.42 / 0.15, one clocked |
 | output NOR | two of 0.64 / 0.15 in series | two of 0.65 / 0.15 |
 
+## Timing
+
+These figures are read from lib/zpg12_tt.lib and lib/zpg12_ss.lib as committed in 61abcea, which char/characterise.py wrote from the netlist of signoff extract (make extract lib). Delays are 50% to 50% and transitions 20% to 80%. The clock-to-Q and SLEEP-to-Q figures are interpolated at 50 ps input slew and a load of four D inputs (7.7 fF at tt, 7.5 fF at ss). Setup, hold and pulse width are the table points at 10 ps on both slews.
+
+| figure | tt | ss |
+|---|---|---|
+| CLK to Q, Q rising | 608 ps | 951 ps |
+| CLK to Q, Q falling | 379 ps | 603 ps |
+| Q rise / fall transition after CLK | 315 / 86 ps | 459 / 132 ps |
+| SLEEP to Q, Q falling | 55 ps | 76 ps |
+| SLEEP to Q, Q rising (SLEEP falls with a stored 1) | 276 ps | 403 ps |
+| setup, D rising / D falling | 76.5 / 62.9 ps | 137.1 / 93.2 ps |
+| hold, D rising / D falling | -64.5 / -44.7 ps | -123.9 / -68.8 ps |
+| minimum pulse width, CLK high / low | 238.7 / 235.0 ps | 405.6 / 368.3 ps |
+| pin capacitance D / CLK / SLEEP | 1.91 / 1.92 / 2.18 fF | 1.86 / 1.87 / 2.13 fF |
+| leakage, mean of seven states | 12.8 pW | 30.5 pW |
+
+Q rises slowly, because its pull-up is two pfet_01v8_hvt of 0.64 um in series, the widest that the cell's 21 sites allow.
+
 ## Size
 
 | property | value |
