@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the library ("Wakerail architecture") was reviewed before design
-work began. This page keeps each finding with the fix that the plan took and
+"Design review of the architecture" lists the findings against the plan of the
+library ("Wakerail architecture"). This page keeps each finding with the fix that the plan took and
 the test or run of this project that covers it. Where a finding belongs to a
 part that is not built yet, its test comes with that part.
 

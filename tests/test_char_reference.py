@@ -160,8 +160,8 @@ def test_inverter_leakage_matches_device_off_current(tmp_path):
     assert pfet_off > 0 and nfet_off > 0, (pfet_off, nfet_off)
     hand = {"A": VDD * pfet_off * 1e9, "!A": VDD * nfet_off * 1e9}
     report = (f"pfet off {pfet_off:.4g} A, nfet off {nfet_off:.4g} A; leakage of A "
-              f"{liberty['A']:.4g} nW in Liberty, {hand['A']:.4g} nW by hand; of !A "
-              f"{liberty['!A']:.4g} nW in Liberty, {hand['!A']:.4g} nW by hand")
+              f"{liberty['A']:.4g} nW in Liberty, {hand['A']:.4g} nW from the off device; of !A "
+              f"{liberty['!A']:.4g} nW in Liberty, {hand['!A']:.4g} nW from the off device")
 
     # Compare each state, then show that swapped states would fail
     for state in ("A", "!A"):

@@ -154,8 +154,8 @@ def test_real_areas():
     assert ours.area == 5.6304
 
 
-def test_kit_cell_rise_by_hand():
-    # Surrounding cell_rise values of sky130_fd_sc_hd__inv_1, read by hand from the kit's
+def test_kit_cell_rise_lies_among_its_neighbours():
+    # Surrounding cell_rise values of sky130_fd_sc_hd__inv_1, copied from the kit's
     # tt_025C_1v80 Liberty file: slew 0.0230506 ns with loads 0.00356533 and 0.00952062 pF
     # gives 0.0439316 and 0.078324 ns; slew 0.0531329 ns gives 0.0566328 and 0.0903158 ns.
     kit = read_library(kit_comparison.kit_path("tt"), kit_comparison.KIT).cell
