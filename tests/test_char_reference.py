@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from char import config
+
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "zpg12_tt.lib"
 NETLIST = ROOT / "build" / "extracted" / "zpg_inv_1.spice"
@@ -20,9 +22,7 @@ LEAKAGE_FACTOR = 1.3
 
 
 def models():
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"kit models not found: {path}"
-    return path
+    return config.model_library()
 
 
 def run_ngspice(deck, folder):

@@ -619,9 +619,7 @@ SETUP_FLOOR_NS = 0.005
 
 
 def models():
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"kit models not found: {path}"
-    return path
+    return config.model_library()
 
 
 def q_after_setup(offset, folder):

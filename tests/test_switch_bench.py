@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from char import config
 from layout import switch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,11 +89,7 @@ def bench_figure(bench, name):
 
 # Simulate lone devices
 def models():
-    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / \
-        "sky130.lib.spice"
-    if not path.is_file():
-        pytest.fail(f"kit models not found: {path}")
-    return path
+    return config.model_library()
 
 
 def device_lines(name, model, width, drain, gate, source, body):
