@@ -1,5 +1,6 @@
 # Flip-flop characterisation
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,24 +32,31 @@ FAST_RAMP_NS = 0.02
 FIRST_EDGE_NS = 0.2
 INIT_HIGH_NS = 2.0
 DATA_SLEW_NS = 0.05
-DATA_WAIT_NS = 2.0
 SETTLE_NS = 15.0
+
+# Edges that leave Q where it is settle in a shorter window
+QUIET_NS = 4.0
 
 # Leakage run: long enough for nodes between two off devices to settle
 LEAKAGE_STOP_NS = 1.0e6
 LEAKAGE_MAX_STEP_NS = 2.0e4
 LEAKAGE_EDGE_NS = FIRST_EDGE_NS + INIT_HIGH_NS + 1.0
 
-# Constraint trials: Q must be within BAND of its new rail JUDGE_NS after the
-# capturing edge; a bisection of STEPS halvings finds the boundary, and Liberty
-# states it plus MARGIN_NS
+# Constraint trials: a setup or hold trial passes when clock-to-Q exceeds its
+# value at the safe end of the range by at most PUSH_OUT, and Q is within BAND
+# of its new rail JUDGE_NS after the capturing edge; a pulse trial needs only
+# the latter. A bisection of STEPS halvings finds the boundary, and Liberty
+# states the least passing offset.
 BAND = 0.1
+PUSH_OUT = 0.1
 JUDGE_NS = 3.0
 STEPS = 12
-MARGIN_NS = 0.005
 TRIAL_START_NS = FIRST_EDGE_NS + INIT_HIGH_NS + 0.5
 TRIAL_TAIL_NS = 0.4
 SAFE_SETUP_NS = 2.0
+
+# Load on Q in the constraint run, in D inputs
+CONSTRAINT_LOAD_INPUTS = 4
 
 # Static states of the leakage run: CLK, D, SLEEP and the stored level
 LEAKAGE_STATES = (
@@ -68,7 +76,11 @@ class SearchError(ValueError):
 
 @dataclass(frozen=True)
 class Event:
-    """One input edge of the table run and the window that measures it."""
+    """One input edge of the table run and the window that measures it.
+
+    `level` is the level that D and Q share during a clock edge that leaves Q
+    where it is.
+    """
     kind: str
     pin: str
     slew: float
@@ -76,6 +88,7 @@ class Event:
     end: float
     rising: bool
     segment: float
+    level: bool = None
 
 
 @dataclass(frozen=True)
@@ -92,6 +105,14 @@ class Search:
     stored: bool
 
 
+@dataclass(frozen=True)
+class PinEnergy:
+    """Internal energy in pJ of an input pin's edges, over its own slew in ns."""
+    slews: tuple
+    rise: tuple
+    fall: tuple
+
+
 @dataclass
 class Result:
     """Characterised figures of a flip-flop at one corner."""
@@ -103,6 +124,7 @@ class Result:
     setup: dict
     hold: dict
     pulse: dict
+    power: dict
 
 
 class Wave:
@@ -166,9 +188,11 @@ def header(cell, corner, netlist, models, options, accuracy, title):
 def table_timeline(flop, slews):
     """Waves of each input pin, their measured events, and the end of the run.
 
-    After a first clock edge stores 0, each slew in turn takes CLK up with D
-    high (Q rises), CLK down, SLEEP up (Q falls) and down (Q rises), then CLK
-    up with D low (Q falls) and down.
+    After a first clock edge stores 0, each slew in turn runs every edge at
+    that slew: D up with CLK low, CLK up (Q rises) and down, CLK up again with
+    Q held, D down and up while CLK is high, CLK down, SLEEP up (Q falls) and
+    down (Q rises), and then the same with the levels exchanged and no SLEEP
+    pulse.
     """
     waves = {flop.data: Wave(), flop.clock: Wave(), flop.forcing: Wave()}
     events = []
@@ -179,22 +203,26 @@ def table_timeline(flop, slews):
     waves[flop.clock].edge(moment + INIT_HIGH_NS, FAST_RAMP_NS, 0)
     moment += INIT_HIGH_NS + 1.0
 
-    def add(kind, pin, slew, rising, wait, segment):
+    def add(kind, pin, slew, rising, wait, level=None):
         nonlocal moment
         waves[pin].edge(moment, measure.ramp_duration(slew), 1 if rising else 0)
-        events.append(Event(kind, pin, slew, moment, moment + wait, rising, segment))
+        events.append(Event(kind, pin, slew, moment, moment + wait, rising, slew, level))
         moment += wait
 
     for slew in slews:
         window = measure.ramp_duration(slew) + SETTLE_NS
-        add("data", flop.data, DATA_SLEW_NS, True, DATA_WAIT_NS, slew)
-        add("clock_q_rise", flop.clock, slew, True, window, slew)
-        add("clock_idle", flop.clock, slew, False, window, slew)
-        add("forcing_q_fall", flop.forcing, slew, True, window, slew)
-        add("forcing_q_rise", flop.forcing, slew, False, window, slew)
-        add("data", flop.data, DATA_SLEW_NS, False, DATA_WAIT_NS, slew)
-        add("clock_q_fall", flop.clock, slew, True, window, slew)
-        add("clock_idle", flop.clock, slew, False, window, slew)
+        quiet = measure.ramp_duration(slew) + QUIET_NS
+        for level in (True, False):
+            add("data", flop.data, slew, level, quiet)
+            add("clock_q_rise" if level else "clock_q_fall", flop.clock, slew, True, window)
+            add("clock_fall", flop.clock, slew, False, window, level)
+            add("clock_held", flop.clock, slew, True, quiet, level)
+            add("data_clock_high", flop.data, slew, not level, quiet)
+            add("data_clock_high", flop.data, slew, level, quiet)
+            add("clock_idle", flop.clock, slew, False, quiet)
+            if level:
+                add("forcing_q_fall", flop.forcing, slew, True, window)
+                add("forcing_q_rise", flop.forcing, slew, False, window)
     return waves, events, moment
 
 
@@ -294,10 +322,36 @@ TABLE_EVENTS = {"clock_q_rise": True, "clock_q_fall": False,
                 "forcing_q_fall": False, "forcing_q_rise": True}
 
 
+def power_conditions(cell):
+    """Liberty conditions of the pin energies: D by CLK's level, CLK by the level that D and Q hold."""
+    flop = cell.flip_flop
+    output = cell.outputs[0].name
+    data = {level: library.when({flop.clock: level}) for level in (False, True)}
+    clock = {level: library.when({flop.data: level, flop.forcing: False, output: level})
+             for level in (False, True)}
+    return data, clock
+
+
+def pin_energy_keys(cell, event):
+    """Pin, condition and edge under which an event's energy goes, or None for an unused event."""
+    flop = cell.flip_flop
+    data, clock = power_conditions(cell)
+    direction = "rise" if event.rising else "fall"
+    if event.kind == "data":
+        return flop.data, data[False], direction
+    if event.kind == "data_clock_high":
+        return flop.data, data[True], direction
+    if event.kind in ("clock_held", "clock_fall"):
+        return flop.clock, clock[event.level], direction
+    return None
+
+
 def table_figures(tran, cell, vdd, slews, loads, events, leak):
-    """Tables of the clock and forcing arcs, and each pin's edge charges at the middle point.
+    """Tables of the clock and forcing arcs, pin energies, and each pin's edge charges.
 
     `leak` is the cell's mean leakage in nW, which each energy leaves out.
+    Charges are kept at the middle grid point; a pin energy is the mean over
+    every instance, since Q's load does not take part.
     """
     time = tran["time"] * 1e9
     names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -305,6 +359,7 @@ def table_figures(tran, cell, vdd, slews, loads, events, leak):
     grids = {arc: {name: numpy.full((len(slews), len(loads)), numpy.nan) for name in names}
              for arc in ("clock", "forcing")}
     charges = {}
+    energies = {}
     for n, load in enumerate(loads):
         target = ngspice.voltage(tran, f"q_{n}")
         supply = ngspice.current(tran, f"vsup_{n}")
@@ -316,6 +371,12 @@ def table_figures(tran, cell, vdd, slews, loads, events, leak):
             if load == BASE_LOADS[3] and event.segment == BASE_SLEWS[3]:
                 key = (event.pin, "rise" if event.rising else "fall")
                 charges.setdefault(key, []).append(window_charge(time, drive, event))
+
+            # Keep the energy of every edge that leaves Q where it is
+            keys = pin_energy_keys(cell, event)
+            if keys:
+                energy = window_energy(time, supply, vdd, load, event, False, leak)
+                energies.setdefault((*keys, event.slew), []).append(energy)
             if event.kind not in TABLE_EVENTS:
                 continue
             rising = TABLE_EVENTS[event.kind]
@@ -333,7 +394,31 @@ def table_figures(tran, cell, vdd, slews, loads, events, leak):
                 raise measure.MeasureError(f"{arc} arc: {name} misses grid points")
         tables[arc] = combinational.Tables(list(slews), list(loads),
                                            *(grid[name] for name in names))
-    return tables, charges
+    return tables, charges, pin_power(cell, energies, slews)
+
+
+def pin_power(cell, energies, slews):
+    """Rise and fall energy in pJ over the slews, for each pin and condition.
+
+    `energies` holds the measured values under (pin, condition, edge, slew).
+    """
+    data, clock = power_conditions(cell)
+    flop = cell.flip_flop
+    power = {}
+    for pin, conditions in ((flop.data, data), (flop.clock, clock)):
+        for condition in conditions.values():
+            rows = {}
+            for direction in ("rise", "fall"):
+                row = []
+                for slew in slews:
+                    found = energies.get((pin, condition, direction, slew))
+                    if not found:
+                        raise measure.MeasureError(f"pin {pin} when {condition}: no {direction} "
+                                                   f"edge at slew {slew:g} ns")
+                    row.append(sum(found) / len(found))
+                rows[direction] = tuple(row)
+            power[(pin, condition)] = PinEnergy(tuple(slews), rows["rise"], rows["fall"])
+    return power
 
 
 def pin_capacitance(charges, pins, vdd):
@@ -475,7 +560,9 @@ def constraint_deck(cell, corner, netlist, ports, options, models, found, load):
     """One instance that runs every search's trial in turn, and bisects every offset at once.
 
     Each trial's D and CLK come from a source of their own in a series chain,
-    which is 0 outside its trial, so that each can be altered alone.
+    which is 0 outside its trial, so that each can be altered alone. A first
+    run at the safe end of every range gives each trial's reference
+    clock-to-Q, from which the push-out judge is placed.
     """
     flop = cell.flip_flop
     lines = header(cell, corner, netlist, models, options, CONSTRAINT_OPTIONS, "constraints")
@@ -485,11 +572,12 @@ def constraint_deck(cell, corner, netlist, ports, options, models, found, load):
               f"C0 q_0 0 {load}p"]
     vdd = corner.vdd
     start = 0.0
-    setup, loop = [], []
+    setup, place, judges = [], [], []
     for k, search in enumerate(found):
         low, high = search_range(search)
         middle = (low + high) / 2
         data_wave, clock_wave, judge, length = trial_waves(search, middle)
+        clock, _ = trial_plan(search)
 
         # Chain the sources of D and CLK
         for name, wave, pin in (("d", data_wave, flop.data), ("c", clock_wave, flop.clock)):
@@ -497,52 +585,98 @@ def constraint_deck(cell, corner, netlist, ports, options, models, found, load):
             bottom = "0" if k == len(found) - 1 else f"{name}_chain_{k + 1}"
             lines.append(f"V{name}_{k} {top} {bottom} {wave.pwl(str(vdd))} td={start:.6f}n")
 
-        # Bisect the offset in seconds, from a failing one to a passing one
+        # Place the moving points at offset_k, in seconds
         name, shifted = moving_points(search)
         wave = data_wave if name == "D" else clock_wave
-        setup += [f"let low_{k} = {low * 1e-9:.9e}", f"let high_{k} = {high * 1e-9:.9e}"]
-        loop += [f"let offset_{k} = (low_{k} + high_{k}) / 2"]
+        # Declare every vector before the first run, because a vector first made
+        # after a run belongs to that run's plot and is gone after the next one
+        setup += [f"let low_{k} = {low * 1e-9:.9e}", f"let high_{k} = {high * 1e-9:.9e}",
+                  f"let clock_{k} = {(start + clock) * 1e-9:.9e}", f"let reference_{k} = 0",
+                  f"let push_{k} = 0"]
         words = []
         for index, (moment, level) in enumerate(wave.points):
             if index in shifted:
                 # Shift the point by the offset's move from the middle, in the right sense
                 sign = "-" if search.kind == "setup" else "+"
-                loop.append(f"let moment_{k}_{index} = {moment * 1e-9:.9e} {sign} "
-                            f"(offset_{k} - {middle * 1e-9:.9e})")
+                place.append(f"let moment_{k}_{index} = {moment * 1e-9:.9e} {sign} "
+                             f"(offset_{k} - {middle * 1e-9:.9e})")
                 words.append(f"$&moment_{k}_{index}")
             else:
                 words.append(f"{moment * 1e-9:.9e}")
             words.append(str(vdd) if level else "0")
         source = "d" if name == "D" else "c"
-        loop.append(f"alter @v{source}_{k}[pwl] = [ {' '.join(words)} ]")
+        place.append(f"alter @v{source}_{k}[pwl] = [ {' '.join(words)} ]")
         if search.kind == "pulse":
-            loop.append(f"let judge_{k} = {(start + judge - middle) * 1e-9:.9e} + offset_{k}")
+            place.append(f"let judge_{k} = {(start + judge - middle) * 1e-9:.9e} + offset_{k}")
         else:
-            loop.append(f"let judge_{k} = {(start + judge) * 1e-9:.9e}")
+            place.append(f"let judge_{k} = {(start + judge) * 1e-9:.9e}")
+        judges.append(search)
         start += length
 
-    # Judge every trial after each run
-    judge_lines = []
+    # Measure each reference clock-to-Q at the safe end of its range
+    reference = [f"let offset_{k} = high_{k}" for k in range(len(found))] + place
+    reference.append(f"tran 1p {start:.6f}n 0 {CONSTRAINT_MAX_STEP_NS}n")
+    for k, search in enumerate(found):
+        if search.kind == "pulse":
+            continue
+        sense = "rise" if search.stored else "fall"
+        reference += [f"meas tran cross_{k} when v(q_0)={vdd / 2:.6g} {sense}=1 from=$&clock_{k}",
+                      f"let reference_{k} = cross_{k} - clock_{k}",
+                      f"echo REFERENCE {k} $&reference_{k}",
+                      f"let push_{k} = clock_{k} + {1 + PUSH_OUT:g} * reference_{k}"]
+
+    # Bisect, judging every trial after each run
+    loop = [f"let offset_{k} = (low_{k} + high_{k}) / 2" for k in range(len(found))] + place
+    loop.append(f"tran 1p {start:.6f}n 0 {CONSTRAINT_MAX_STEP_NS}n")
     for k, search in enumerate(found):
         level, sense = (1 - BAND, "ge") if search.stored else (BAND, "le")
-        judge_lines += [f"meas tran seen_{k} find v(q_0) at=$&judge_{k}",
-                        f"echo STEP {k} $&offset_{k} $&seen_{k}",
-                        f"let pass_{k} = seen_{k} {sense} {level * vdd:.6g}",
-                        f"let high_{k} = pass_{k} * offset_{k} + (1 - pass_{k}) * high_{k}",
-                        f"let low_{k} = pass_{k} * low_{k} + (1 - pass_{k}) * offset_{k}"]
-    control = [".control", "save v(q_0)", *setup, f"repeat {STEPS}", *loop,
-               f"tran 1p {start:.6f}n 0 {CONSTRAINT_MAX_STEP_NS}n", *judge_lines, "end",
+        at = f"push_{k}" if search.kind != "pulse" else f"judge_{k}"
+        loop += [f"meas tran seen_{k} find v(q_0) at=$&{at}",
+                 f"meas tran late_{k} find v(q_0) at=$&judge_{k}",
+                 f"echo STEP {k} $&offset_{k} $&seen_{k} $&late_{k}",
+                 f"let late_pass_{k} = late_{k} {sense} {level * vdd:.6g}"]
+        if search.kind == "pulse":
+            loop.append(f"let pass_{k} = late_pass_{k}")
+        else:
+            loop.append(f"let pass_{k} = late_pass_{k} * (seen_{k} {sense} {vdd / 2:.6g})")
+        loop += [f"let high_{k} = pass_{k} * offset_{k} + (1 - pass_{k}) * high_{k}",
+                 f"let low_{k} = pass_{k} * low_{k} + (1 - pass_{k}) * offset_{k}"]
+    control = [".control", "save v(q_0)", *setup, *reference, f"repeat {STEPS}", *loop, "end",
                "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-STEP_LINE = re.compile(r"^STEP (\d+) (\S+) (\S+)\s*$")
+STEP_LINE = re.compile(r"^STEP (\d+) (\S+) (\S+) (\S+)\s*$")
+REFERENCE_LINE = re.compile(r"^REFERENCE (\d+) (\S+)\s*$")
 
 
-def read_steps(log, count, steps=STEPS):
-    """Offsets in ns and Q levels in V that each trial printed, step by step."""
-    found = [[] for _ in range(count)]
+@dataclass(frozen=True)
+class Step:
+    """One bisection step of a trial: offset in ns, Q at the push-out judge and at the late judge in V."""
+    offset: float
+    seen: float
+    late: float
+
+
+def read_steps(log, found, steps=STEPS):
+    """Reference clock-to-Q in ns and the printed steps of each trial.
+
+    Pulse trials have no reference, and their reference is None.
+    """
+    count = len(found)
+    rows = [[] for _ in range(count)]
+    references = [None] * count
     for line in log.splitlines():
+        if line.startswith("REFERENCE"):
+            match = REFERENCE_LINE.match(line)
+            k = int(match.group(1)) if match else None
+            if k is None or k >= count or found[k].kind == "pulse" or references[k] is not None:
+                raise SearchError(f"unexpected reference line {line!r}")
+            try:
+                references[k] = float(match.group(2)) * 1e9
+            except ValueError:
+                raise SearchError(f"unreadable reference line {line!r}") from None
+            continue
         if not line.startswith("STEP"):
             continue
         match = STEP_LINE.match(line)
@@ -552,19 +686,40 @@ def read_steps(log, count, steps=STEPS):
         if k >= count:
             raise SearchError(f"step line of trial {k}; the run has {count} trials")
         try:
-            found[k].append((float(match.group(2)) * 1e9, float(match.group(3))))
+            offset, seen, late = (float(match.group(n)) for n in (2, 3, 4))
         except ValueError:
             raise SearchError(f"unreadable step line {line!r}") from None
-    short = [k for k, rows in enumerate(found) if len(rows) != steps]
+        if not all(map(math.isfinite, (offset, seen, late))):
+            raise SearchError(f"step line with a value that is not a number: {line!r}")
+        rows[k].append(Step(offset * 1e9, seen, late))
+    missing = [k for k, search in enumerate(found)
+               if search.kind != "pulse" and references[k] is None]
+    if missing:
+        raise SearchError(f"trials {', '.join(map(str, missing[:5]))} printed no reference "
+                          f"clock-to-Q; is the output truncated?")
+    for k, reference in enumerate(references):
+        if reference is not None and not 0 < (1 + PUSH_OUT) * reference < JUDGE_NS:
+            raise SearchError(f"{describe(found[k])}: reference clock-to-Q {reference:.4g} ns "
+                              f"puts the push-out judge outside 0 to {JUDGE_NS:g} ns")
+    short = [k for k, row in enumerate(rows) if len(row) != steps]
     if short:
         raise SearchError(f"trials {', '.join(map(str, short[:5]))} printed "
-                          f"{len(found[short[0]])} of {steps} steps; is the output truncated?")
-    return found
+                          f"{len(rows[short[0]])} of {steps} steps; is the output truncated?")
+    return references, rows
 
 
 def passes(level, stored, vdd, band=BAND):
     """Whether Q is within `band` of the rail of the stored level."""
     return level >= (1 - band) * vdd if stored else level <= band * vdd
+
+
+def step_passes(search, step, vdd):
+    """Whether a trial step passes: Q past half swing at the push-out judge, and settled."""
+    if not passes(step.late, search.stored, vdd):
+        return False
+    if search.kind == "pulse":
+        return True
+    return step.seen >= vdd / 2 if search.stored else step.seen <= vdd / 2
 
 
 def boundary(search, rows, vdd):
@@ -576,12 +731,12 @@ def boundary(search, rows, vdd):
     low, high = search_range(search)
     span = high - low
     failed = passed = False
-    for step, (offset, level) in enumerate(rows):
+    for number, step in enumerate(rows):
         expected = (low + high) / 2
-        if abs(offset - expected) > 1e-5 * span:
-            raise SearchError(f"{describe(search)}: step {step} tried {offset:.6g} ns where "
-                              f"the bisection gives {expected:.6g} ns")
-        if passes(level, search.stored, vdd):
+        if abs(step.offset - expected) > 1e-5 * span:
+            raise SearchError(f"{describe(search)}: step {number} tried {step.offset:.6g} ns "
+                              f"where the bisection gives {expected:.6g} ns")
+        if step_passes(search, step, vdd):
             high, passed = expected, True
         else:
             low, failed = expected, True
@@ -599,13 +754,12 @@ def describe(search):
 
 
 def constraint_tables(found, limits, slews=CONSTRAINT_SLEWS):
-    """Setup and hold grids (D slew by CLK slew) and pulse rows by CLK slew, with the margin.
+    """Setup and hold grids (D slew by CLK slew) and pulse rows by CLK slew.
 
     A pulse row keeps the longer of the two stored levels.
     """
     setup, hold, pulse = {}, {}, {}
-    for search, limit in zip(found, limits):
-        value = limit + MARGIN_NS
+    for search, value in zip(found, limits):
         if search.kind in ("setup", "hold"):
             grid = (setup if search.kind == "setup" else hold).setdefault(
                 search.edge, numpy.full((len(slews), len(slews)), numpy.nan))
@@ -623,27 +777,28 @@ def constraint_tables(found, limits, slews=CONSTRAINT_SLEWS):
 def characterise(cell, corner, netlist, ports, options, models, folder):
     """Characterise a flip-flop at a corner in two ngspice processes.
 
-    The first runs the clock and forcing tables, pin charges and leakage; the
-    second bisects every setup, hold and pulse width at once.
+    The first runs the clock and forcing tables, pin energies, pin charges
+    and leakage; the second bisects every setup, hold and pulse width at once.
     """
     folder = Path(folder)
     flop = cell.flip_flop
     slews, loads = list(BASE_SLEWS), list(BASE_LOADS)
 
-    # Measure the tables, capacitance and leakage
+    # Measure the tables, energies, capacitance and leakage
     text, events = table_deck(cell, corner, netlist, ports, options, models, slews, loads)
     raws, _ = ngspice.session(text, folder / "tables", ("tran.raw", "leakage.raw"), SPICE_INIT)
     leak = leakage(raws["leakage.raw"], cell, corner.vdd)
-    tables, charges = table_figures(raws["tran.raw"], cell, corner.vdd, slews, loads, events,
-                                    sum(leak.values()) / len(leak))
+    tables, charges, power = table_figures(raws["tran.raw"], cell, corner.vdd, slews, loads,
+                                           events, sum(leak.values()) / len(leak))
     capacitance = pin_capacitance(charges, (flop.data, flop.clock, flop.forcing), corner.vdd)
 
-    # Bisect every setup, hold and pulse width
+    # Bisect every setup, hold and pulse width under a load of four D inputs
     found = searches()
-    text = constraint_deck(cell, corner, netlist, ports, options, models, found, loads[0])
+    load = CONSTRAINT_LOAD_INPUTS * max(capacitance[flop.data])
+    text = constraint_deck(cell, corner, netlist, ports, options, models, found, f"{load:.6g}")
     _, log = ngspice.session(text, folder / "constraints", (), SPICE_INIT)
-    rows = read_steps(log, len(found))
+    _, rows = read_steps(log, found)
     limits = [boundary(search, row, corner.vdd) for search, row in zip(found, rows)]
     setup, hold, pulse = constraint_tables(found, limits)
     return Result(tables["clock"], tables["forcing"], leak, capacitance, CONSTRAINT_SLEWS,
-                  setup, hold, pulse)
+                  setup, hold, pulse, power)

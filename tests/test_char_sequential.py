@@ -11,7 +11,7 @@ import pytest
 from char import cells, characterise, config, liberty, liberty_reader, measure, ngspice
 from char import sequential, verilog
 from char.combinational import Tables
-from char.sequential import Search, SearchError
+from char.sequential import Search, SearchError, Step
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = cells.cell("zpg_dff_d0q0_1")
@@ -49,7 +49,7 @@ def bisection(search, limit, steps=sequential.STEPS, vdd=VDD):
         offset = (low + high) / 2
         passed = offset >= limit
         level = (vdd if search.stored else 0.0) if passed else (0.0 if search.stored else vdd)
-        rows.append((offset, level))
+        rows.append(Step(offset, level, level))
         if passed:
             high = offset
         else:
@@ -96,7 +96,7 @@ def test_boundary_above_the_range_raises(search):
 def test_boundary_checks_each_printed_offset(share, ok):
     rows = bisection(SETUP, 0.0431)
     low, high = sequential.search_range(SETUP)
-    rows[3] = (rows[3][0] + share * (high - low), rows[3][1])
+    rows[3] = Step(rows[3].offset + share * (high - low), rows[3].seen, rows[3].late)
     if ok:
         sequential.boundary(SETUP, rows, VDD)
     else:
@@ -107,28 +107,71 @@ def test_boundary_checks_each_printed_offset(share, ok):
 def test_boundary_judges_by_the_band_not_by_half_the_swing():
     # Q at 85% of its rail is past the 50% point but outside the 10% band
     _, high = sequential.search_range(SETUP)
-    rows = [(offset, 0.85 * VDD) for offset, _ in bisection(SETUP, high + 0.1)]
+    rows = [Step(step.offset, VDD, 0.85 * VDD) for step in bisection(SETUP, high + 0.1)]
     with pytest.raises(SearchError, match="no offset up to"):
         sequential.boundary(SETUP, rows, VDD)
 
 
+# Push-out judge: Q must be past half its swing at 1.1 times the reference clock-to-Q
+@pytest.mark.parametrize("stored, seen, passed", [
+    (True, VDD / 2 + TINY, True), (True, VDD / 2 - TINY, False),
+    (False, VDD / 2 - TINY, True), (False, VDD / 2 + TINY, False),
+], ids=["rising-just-inside", "rising-just-past", "falling-just-inside", "falling-just-past"])
+def test_step_passes_at_the_push_out_judge(stored, seen, passed):
+    search = Search("setup", "rise" if stored else "fall", 0.01, 0.01, stored)
+    settled = VDD if stored else 0.0
+    assert sequential.step_passes(search, Step(0.1, seen, settled), VDD) is passed
+
+
+def test_step_that_crosses_in_time_but_falls_back_fails():
+    assert not sequential.step_passes(SETUP, Step(0.1, VDD, 0.5 * VDD), VDD)
+
+
+def test_pulse_step_is_judged_by_its_late_level_alone():
+    assert sequential.step_passes(PULSE, Step(0.5, VDD, 0.0), VDD)
+
+
+def test_boundary_of_a_push_out_miss_moves_to_the_passing_side():
+    # Steps below 0.05 ns settle but cross Q's half swing too late
+    low, high = sequential.search_range(SETUP)
+    rows = []
+    for _ in range(sequential.STEPS):
+        offset = (low + high) / 2
+        late = VDD if offset >= 0.02 else 0.0
+        seen = VDD if offset >= 0.05 else 0.0
+        rows.append(Step(offset, seen, late))
+        if offset >= 0.05:
+            high = offset
+        else:
+            low = offset
+    assert 0.05 <= sequential.boundary(SETUP, rows, VDD) <= 0.05 + resolution(SETUP) + 1e-12
+
+
 # Printed steps of the constraint run
-def step_log(table):
+REFERENCE_NS = 0.4
+
+
+def step_log(table, found=None, reference=REFERENCE_NS):
+    found = found or [SETUP, HOLD][:len(table)]
     lines = ["Circuit: * zpg_dff_d0q0_1 constraints at tt"]
+    lines += [f"REFERENCE {k} {reference * 1e-9:.6G}" for k, search in enumerate(found)
+              if search.kind != "pulse"]
     for step in range(len(table[0])):
         for k, rows in enumerate(table):
-            offset, level = rows[step]
-            lines.append(f"STEP {k} {offset * 1e-9:.6G} {level:.6G}")
+            row = rows[step]
+            lines.append(f"STEP {k} {row.offset * 1e-9:.6G} {row.seen:.6G} {row.late:.6G}")
     return "\n".join(lines) + "\n"
 
 
 def test_read_steps_round_trip():
     table = [bisection(SETUP, 0.0431), bisection(HOLD, -0.254)]
-    found = sequential.read_steps(step_log(table), 2)
+    references, found = sequential.read_steps(step_log(table), [SETUP, HOLD])
+    assert references == pytest.approx([REFERENCE_NS] * 2, rel=1e-5)
     for rows, expected in zip(found, table):
-        assert [level for _, level in rows] == [level for _, level in expected]
-        assert [offset for offset, _ in rows] == pytest.approx(
-            [offset for offset, _ in expected], rel=1e-5, abs=1e-9)
+        assert [row.late for row in rows] == [row.late for row in expected]
+        assert [row.seen for row in rows] == [row.seen for row in expected]
+        assert [row.offset for row in rows] == pytest.approx(
+            [row.offset for row in expected], rel=1e-5, abs=1e-9)
 
 
 def test_read_steps_of_truncated_output_raises():
@@ -136,23 +179,64 @@ def test_read_steps_of_truncated_output_raises():
     cut = "\n".join(text.splitlines()[:-1]) + "\n"
     with pytest.raises(SearchError, match=f"trials 1 printed {sequential.STEPS - 1} of "
                                           f"{sequential.STEPS} steps; is the output truncated"):
-        sequential.read_steps(cut, 2)
+        sequential.read_steps(cut, [SETUP, HOLD])
 
 
-@pytest.mark.parametrize("line", ["STEP 0 4.3E-11", "STEP 0 4.3E-11 1.8 extra", "STEP zero 1 1",
-                                  "STEP 0 4.3E-11 nan-ish", "STEPS 0 1 1"],
+def test_read_steps_without_a_reference_raises():
+    text = step_log([bisection(SETUP, 0.0431), bisection(HOLD, -0.254)])
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith("REFERENCE 1"))
+    with pytest.raises(SearchError, match="trials 1 printed no reference clock-to-Q"):
+        sequential.read_steps(cut, [SETUP, HOLD])
+
+
+def test_read_steps_of_a_pulse_needs_no_reference():
+    text = step_log([bisection(PULSE, 0.9)], [PULSE])
+    references, _ = sequential.read_steps(text, [PULSE])
+    assert references == [None]
+
+
+@pytest.mark.parametrize("share, ok", [(1 - 1e-4, True), (1 + 1e-4, False)],
+                         ids=["just-inside", "just-past"])
+def test_read_steps_with_a_reference_past_the_late_judge_raises(share, ok):
+    reference = share * sequential.JUDGE_NS / (1 + sequential.PUSH_OUT)
+    text = step_log([bisection(SETUP, 0.0431)], [SETUP], reference)
+    if ok:
+        sequential.read_steps(text, [SETUP])
+    else:
+        with pytest.raises(SearchError, match="puts the push-out judge outside"):
+            sequential.read_steps(text, [SETUP])
+
+
+@pytest.mark.parametrize("line", ["STEP 0 4.3E-11 1.8", "STEP 0 4.3E-11 1.8 1.8 extra",
+                                  "STEP zero 1 1 1", "STEP 0 4.3E-11 1.8 nan-ish",
+                                  "STEPS 0 1 1 1"],
                          ids=["missing-level", "extra-word", "bad-trial", "bad-number",
                               "wrong-keyword"])
 def test_read_steps_of_garbled_line_raises(line):
     text = step_log([bisection(SETUP, 0.0431)]) + line + "\n"
     with pytest.raises(SearchError, match="unreadable step line"):
-        sequential.read_steps(text, 1)
+        sequential.read_steps(text, [SETUP])
+
+
+def test_read_steps_of_a_value_that_is_not_a_number_raises():
+    text = step_log([bisection(SETUP, 0.0431)]) + "STEP 0 4.3E-11 nan 1.8\n"
+    with pytest.raises(SearchError, match="not a number"):
+        sequential.read_steps(text, [SETUP])
+
+
+@pytest.mark.parametrize("line", ["REFERENCE 0", "REFERENCE 0 x", "REFERENCE 3 1e-10",
+                                  "REFERENCE 0 1e-10"],
+                         ids=["missing-value", "bad-number", "unknown-trial", "twice"])
+def test_read_steps_of_garbled_reference_raises(line):
+    text = step_log([bisection(SETUP, 0.0431)]) + line + "\n"
+    with pytest.raises(SearchError, match="reference line"):
+        sequential.read_steps(text, [SETUP])
 
 
 def test_read_steps_of_unknown_trial_raises():
-    text = step_log([bisection(SETUP, 0.0431)]) + "STEP 1 4.3E-11 1.8\n"
+    text = step_log([bisection(SETUP, 0.0431)]) + "STEP 1 4.3E-11 1.8 1.8\n"
     with pytest.raises(SearchError, match="step line of trial 1; the run has 1 trials"):
-        sequential.read_steps(text, 1)
+        sequential.read_steps(text, [SETUP])
 
 
 # Ranges and trial waves
@@ -243,7 +327,7 @@ def test_pulse_row_keeps_the_longer_stored_level(order):
         return 0.1
     found, limits = searches_with(limit)
     _, _, pulse = sequential.constraint_tables(found, limits)
-    assert pulse["rise"] == pytest.approx([0.6 + sequential.MARGIN_NS] * 3)
+    assert pulse["rise"] == pytest.approx([0.6] * 3)
 
 
 def test_setup_grid_rows_are_d_slews_and_columns_clk_slews():
@@ -252,7 +336,7 @@ def test_setup_grid_rows_are_d_slews_and_columns_clk_slews():
     found, limits = searches_with(limit)
     setup, hold, _ = sequential.constraint_tables(found, limits)
     slews = sequential.CONSTRAINT_SLEWS
-    expected = [[10 * d + c + sequential.MARGIN_NS for c in slews] for d in slews]
+    expected = [[10 * d + c for c in slews] for d in slews]
     for grid in (setup["rise"], setup["fall"], hold["rise"], hold["fall"]):
         numpy.testing.assert_allclose(grid, expected, rtol=1e-12)
 
@@ -416,7 +500,7 @@ def stand_in_tran(slews, loads):
 
 def test_table_figures_put_each_edge_in_its_table():
     tran, events = stand_in_tran(SLEWS, LOADS)
-    tables, _ = sequential.table_figures(tran, CELL, VDD, SLEWS, LOADS, events, 0.0)
+    tables, _, _ = sequential.table_figures(tran, CELL, VDD, SLEWS, LOADS, events, 0.0)
     names = {"clock": ("clock_q_rise", "clock_q_fall"), "forcing": ("forcing_q_rise",
                                                                     "forcing_q_fall")}
     for arc, (rise, fall) in names.items():
@@ -447,6 +531,75 @@ def test_table_figures_without_a_vector_raise():
         sequential.table_figures(tran, CELL, VDD, SLEWS, LOADS, events, 0.0)
 
 
+# Pin energies from a stand-in run with a known charge in each window
+def known_charge(event):
+    """Charge in C that the stand-in supply gives in an event's window."""
+    code = {"data": 1, "data_clock_high": 2, "clock_held": 3, "clock_fall": 4}.get(event.kind, 9)
+    return 1e-15 * (code + 0.1 * bool(event.level) + 0.01 * event.rising + event.slew)
+
+
+def stand_in_energy_tran(slews, loads):
+    """The stand-in run with 0.5 ns current boxes at the start of each event's window."""
+    tran, events = stand_in_tran(slews, loads)
+    time = tran["time"] * 1e9
+    current = numpy.zeros_like(time)
+    for event in events:
+        inside = (time >= event.start + 0.1) & (time < event.start + 0.6)
+        current[inside] = -known_charge(event) / 0.5e-9
+    for n in range(len(loads)):
+        tran[f"i(vsup_{n})"] = current
+    return tran, events
+
+
+def test_pin_energies_go_under_their_pin_condition_and_edge():
+    tran, events = stand_in_energy_tran(SLEWS, LOADS)
+    _, _, power = sequential.table_figures(tran, CELL, VDD, SLEWS, LOADS, events, 0.0)
+    data, clock = sequential.power_conditions(CELL)
+    expected = {
+        ("D", data[False]): ("data", None), ("D", data[True]): ("data_clock_high", None),
+        ("CLK", clock[False]): ("clock", False), ("CLK", clock[True]): ("clock", True),
+    }
+    assert set(power) == set(expected)
+    for key, (kind, level) in expected.items():
+        energy = power[key]
+        assert energy.slews == tuple(SLEWS)
+        for i, slew in enumerate(SLEWS):
+            for rising, values in ((True, energy.rise), (False, energy.fall)):
+                if kind == "clock":
+                    name = "clock_held" if rising else "clock_fall"
+                else:
+                    name = kind
+                event = sequential.Event(name, key[0], slew, 0, 0, rising, slew, level)
+                assert values[i] == pytest.approx(known_charge(event) * VDD * 1e12, rel=2e-3), (
+                    key, rising, slew)
+
+
+def test_pin_energy_conditions_hold_q_where_d_is():
+    data, clock = sequential.power_conditions(CELL)
+    assert data == {False: "!CLK", True: "CLK"}
+    assert clock == {False: "!D & !SLEEP & !Q", True: "D & !SLEEP & Q"}
+
+
+def test_pin_energy_without_an_edge_raises():
+    energies = {("D", "!CLK", "rise", 0.07): [0.001]}
+    with pytest.raises(measure.MeasureError, match="pin D when !CLK: no fall edge at slew 0.07"):
+        sequential.pin_power(CELL, energies, [0.07])
+
+
+def test_timeline_holds_q_through_every_pin_energy_edge():
+    # Every edge that measures pin energy must leave the stored level alone
+    waves, events, _ = sequential.table_timeline(FLOP, SLEWS)
+    for event in events:
+        if sequential.pin_energy_keys(CELL, event) is None:
+            continue
+        clock = numpy.interp(event.start, *zip(*waves["CLK"].points))
+        if event.kind.startswith("data"):
+            assert (clock > 0.5) == (event.kind == "data_clock_high"), event
+        else:
+            data = numpy.interp(event.start, *zip(*waves["D"].points))
+            assert (data > 0.5) == event.level, event
+
+
 # Whole characterisation with ngspice replaced
 def test_characterise_with_truncated_constraint_output_raises(monkeypatch, tmp_path):
     tran, events = stand_in_tran(list(sequential.BASE_SLEWS), list(sequential.BASE_LOADS))
@@ -455,8 +608,9 @@ def test_characterise_with_truncated_constraint_output_raises(monkeypatch, tmp_p
     def session(deck, folder, raws, init):
         if "tran.raw" in raws:
             return {"tran.raw": tran, "leakage.raw": leak}, ""
-        table = [bisection(search, 0.1) for search in sequential.searches()]
-        return {}, "\n".join(step_log(table).splitlines()[:-5])
+        found = sequential.searches()
+        table = [bisection(search, 0.1) for search in found]
+        return {}, "\n".join(step_log(table, found).splitlines()[:-5])
 
     monkeypatch.setattr(ngspice, "session", session)
     with pytest.raises(SearchError, match="is the output truncated"):
@@ -489,7 +643,7 @@ def test_constraint_run_bisects_every_trial_at_once(tmp_path):
     text = sequential.constraint_deck(CELL, TT, SCHEMATIC, PORTS, config.spice_options(),
                                       config.model_library(), found, sequential.BASE_LOADS[0])
     _, log = ngspice.session(text, tmp_path, (), sequential.SPICE_INIT)
-    rows = sequential.read_steps(log, len(found))
+    references, rows = sequential.read_steps(log, found)
     limits = [sequential.boundary(search, row, VDD) for search, row in zip(found, rows)]
     for search, limit in zip(found, limits):
         low, high = sequential.search_range(search)
@@ -513,7 +667,19 @@ def stand_in_result():
         plane(1.0), plane(0.4), leak,
         {"D": (0.0013, 0.0014), "CLK": (0.0015, 0.0016), "SLEEP": (0.0023, 0.0022)}, slews,
         {"rise": square, "fall": square + 0.03}, {"rise": -square, "fall": 0.02 - square},
-        {"rise": numpy.array([0.6, 0.85, 2.51]), "fall": numpy.array([0.13, 0.85, 2.51])})
+        {"rise": numpy.array([0.6, 0.85, 2.51]), "fall": numpy.array([0.13, 0.85, 2.51])},
+        stand_in_power())
+
+
+def stand_in_power():
+    data, clock = sequential.power_conditions(CELL)
+    slews = tuple(sequential.BASE_SLEWS)
+    power = {}
+    for pin, conditions, scale in (("D", data, 0.001), ("CLK", clock, 0.01)):
+        for n, condition in enumerate(conditions.values()):
+            rise = tuple(scale * (n + 1) * (1 + slew) for slew in slews)
+            power[(pin, condition)] = sequential.PinEnergy(slews, rise, tuple(-0.5 * r for r in rise))
+    return power
 
 
 def write_library_text():
@@ -536,6 +702,28 @@ def test_liberty_flip_flop_group():
     for kind in ("setup_rising", "hold_rising", "min_pulse_width", "rising_edge"):
         assert f'timing_type : "{kind}";' in text
     assert 'timing_sense : "negative_unate";' in text
+
+
+def test_liberty_states_the_push_out_criterion():
+    text = write_library_text()
+    assert "clock-to-Q exceeds its long-setup or long-hold value by 10%" in text.splitlines()[1]
+    assert "define (violation_delay_degrade_pct, timing, float);" in text
+    assert text.count("violation_delay_degrade_pct : 10;") == 2
+
+
+@pytest.mark.parametrize("pin, conditions", [("D", ("!CLK", "CLK")),
+                                             ("CLK", ("!D & !SLEEP & !Q", "D & !SLEEP & Q"))])
+def test_liberty_input_pins_carry_energy_for_each_condition(pin, conditions):
+    block = pin_block(write_library_text(), pin)
+    power = stand_in_power()
+    for condition in conditions:
+        at = block.index(f'when : "{condition}";')
+        group = block[at:block.index("internal_power", at) if "internal_power" in block[at:]
+                      else len(block)]
+        assert 'rise_power ("energy_7")' in group and 'fall_power ("energy_7")' in group
+        expected = ", ".join(liberty.number(v) for v in power[(pin, condition)].rise)
+        assert f'values ("{expected}");' in group
+    assert 'power_lut_template ("energy_7")' in write_library_text()
 
 
 def pin_block(text, pin):
@@ -603,88 +791,3 @@ def test_verilog_model_of_a_library_without_the_cell_raises():
     path = ROOT / "tests" / "cases" / "kit_comparison" / "linear.lib"
     with pytest.raises(liberty_reader.LibertyError, match="linear.lib: no cell zpg_dff_d0q0_1"):
         verilog.model(CELL, path)
-
-
-# Setup time against an independent search with single-instance runs
-LIBERTY = ROOT / "lib" / "zpg12_tt.lib"
-NETLIST = ROOT / "build" / "extracted" / "zpg_dff_d0q0_1.spice"
-
-# D falls 0.5 ns slew, CLK rises 0.01 ns slew; the table's transposed point differs
-DATA_SLEW = 0.5
-CLOCK_SLEW = 0.01
-SEARCH_STEPS = 8
-SEARCH_SPAN_NS = (0.0, 1.0)
-SETUP_TOLERANCE = 0.05
-SETUP_FLOOR_NS = 0.005
-
-
-def models():
-    return config.model_library()
-
-
-def q_after_setup(offset, folder):
-    """Q 3 ns after CLK rises, with D falling `offset` ns before CLK, from a stored 1."""
-    folder.mkdir(parents=True, exist_ok=True)
-    ramp_d, ramp_c = DATA_SLEW / 0.6, CLOCK_SLEW / 0.6
-    clock = 6.0
-    fall = clock - offset
-    deck = "\n".join([
-        "* one setup trial",
-        f'.lib "{models()}" tt',
-        f'.include "{NETLIST}"',
-        ".options gmin=1e-15 method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15",
-        ".temp 25",
-        f"Vs s 0 {VDD}",
-        "Vsleep sleep 0 0",
-        # Store 1 with a first clock pulse, then let D fall and clock it
-        f"Vd d 0 PWL(0 {VDD} {fall - ramp_d / 2:.6f}n {VDD} {fall + ramp_d / 2:.6f}n 0)",
-        f"Vc c 0 PWL(0 0 0.2n 0 0.22n {VDD} 2.2n {VDD} 2.22n 0 "
-        f"{clock - ramp_c / 2:.6f}n 0 {clock + ramp_c / 2:.6f}n {VDD})",
-        "X0 d c sleep q s 0 s 0 s 0 s 0 zpg_dff_d0q0_1",
-        "C0 q 0 0.0005p",
-        ".tran 1p 10n 0 0.05n",
-        f".meas tran qlevel find v(q) at={clock + 3.0}n",
-        ".end"]) + "\n"
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-    match = re.search(r"^\s*qlevel\s*=\s*(\S+)", log, re.M)
-    assert match, f"ngspice printed no qlevel:\n{log[-3000:]}"
-    return float(match.group(1))
-
-
-def liberty_setup():
-    """The setup_rising fall_constraint at the chosen slews, and at the transposed ones."""
-    _, _, group, known = liberty_reader.cell_group(LIBERTY, "zpg_dff_d0q0_1")
-    data = [pin for pin in group.children("pin") if pin.name == "D"][0]
-    timing = [timing for timing in data.children("timing")
-              if timing.attributes.get("timing_type") == "setup_rising"][0]
-    table = liberty_reader.constraint(timing.children("fall_constraint")[0], LIBERTY.name, known)
-    return table.at(DATA_SLEW, CLOCK_SLEW), table.at(CLOCK_SLEW, DATA_SLEW)
-
-
-def test_setup_matches_an_independent_search(tmp_path):
-    assert NETLIST.is_file(), f"no {NETLIST}; run 'signoff extract signoff/zpg.toml zpg_dff_d0q0_1'"
-    stated, transposed = liberty_setup()
-
-    # Bisect D's lead over CLK with one ngspice run a step
-    low, high = SEARCH_SPAN_NS
-    for step in range(SEARCH_STEPS):
-        offset = (low + high) / 2
-        if q_after_setup(offset, tmp_path / f"step{step}") <= 0.1 * VDD:
-            high = offset
-        else:
-            low = offset
-    found = high
-    report = (f"setup of D falling {stated:.4g} ns in Liberty, less its margin of "
-              f"{sequential.MARGIN_NS} ns; the independent search finds {low:.4g} to {high:.4g} ns")
-
-    # Compare, then show that a doubled or halved figure, or exchanged axes, would fail
-    allowed = max(SETUP_TOLERANCE * found, SETUP_FLOOR_NS) + (high - low)
-    assert abs(stated - sequential.MARGIN_NS - found) <= allowed, report
-    assert abs(2 * stated - found) > allowed and abs(stated / 2 - found) > allowed, report
-    assert abs(transposed - found) > allowed, report

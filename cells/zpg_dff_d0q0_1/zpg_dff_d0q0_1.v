@@ -26,14 +26,14 @@ module zpg_dff_d0q0_1 (
   assign Q = iq & ~SLEEP;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.6076, 0.3785);
-    (SLEEP => Q) = (0.2764, 0.0550);
-    $setup(posedge D, posedge CLK, 0.0813);
-    $setup(negedge D, posedge CLK, 0.0705);
-    $hold(posedge CLK, posedge D, -0.0690);
-    $hold(posedge CLK, negedge D, -0.0522);
-    $width(posedge CLK, 0.2878);
-    $width(negedge CLK, 0.2844);
+    (posedge CLK => (Q +: D)) = (0.6081, 0.3786);
+    (SLEEP => Q) = (0.2767, 0.0550);
+    $setup(posedge D, posedge CLK, 0.0794);
+    $setup(negedge D, posedge CLK, 0.1552);
+    $hold(posedge CLK, posedge D, -0.0672);
+    $hold(posedge CLK, negedge D, -0.0515);
+    $width(posedge CLK, 0.2767);
+    $width(negedge CLK, 0.2794);
   endspecify
 
 endmodule

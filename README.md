@@ -44,6 +44,9 @@ Hold CLK low at every zpg flip-flop from before SLEEP rises until wake-up has co
 | grid | 7 input slews from 0.01 to 1.5 ns by 7 loads from 0.0005 to 0.155 pF, with a midpoint added on each axis wherever linear interpolation misses it by more than 1% |
 | pin capacitance | charge drawn from the input source over one edge, divided by VDD |
 | internal energy | energy from the supplies over one edge, less leakage, and less the load's C VDD squared on a rising output |
+| flip-flop pin energy | energy of a D edge with CLK low and with CLK high, and of a CLK edge while D and Q hold the same level, in `internal_power` groups of D and CLK with `when` conditions; a CLK edge that moves Q is counted in Q's arc |
+| setup and hold | the offset at which clock-to-Q exceeds its value with a long setup (or hold) by 10% (`violation_delay_degrade_pct`), and Q still settles within 10% of its rail 3 ns after CLK, for both D edges on a 3 by 3 grid of D slew by CLK slew, found by 12 halvings and stated as the least passing offset, with a load of four D inputs |
+| minimum pulse width | the shortest CLK pulse after which Q settles within 10% of its new rail 3 ns later |
 | leakage | supply power in each static input state |
 
 The characteriser tightens ngspice's time-step control beyond the `[spice]` options (reltol=1e-5, trtol=0.3), because a 10 ps output edge needs sub-picosecond steps for its 20 to 80% time. The Verilog models in `cells/NAME/NAME.v` are written by `char/verilog.py` and take their delays from the tt Liberty file at 50 ps input slew and a load of four of the cell's own inputs. `reports/kit_comparison.md` compares zpg_inv_1 with the kit's sky130_fd_sc_hd__inv_1.
