@@ -1,14 +1,20 @@
 # Kit comparison tests
 
-from dataclasses import replace
 from pathlib import Path
 
+import numpy
 import pytest
 
-from char import kit_comparison
-from char.kit_comparison import LibertyError, figures, load_of_inputs, ratio, read_library
+from char import config, kit_bench, kit_comparison, liberty_figures
+from char.kit_bench import BenchError, Pair
+from char.kit_comparison import (ComparisonError, FlipFlopLiberty, Picked, Row, flip_flop_rows,
+                                 greatest, inverter_rows, load_of_inputs, ratio)
+from char.liberty_figures import CycleEnergy, Inverter, evaluate
+from char.liberty_reader import LibertyError, read_library
 
 CASES = Path(__file__).parent / "cases" / "kit_comparison"
+CYCLE = CASES / "cycle.lib"
+VDD = 1.8
 
 # Planes a + b * slew + c * load that the tables of linear.lib were written from
 PLANES = {"cell_rise": (0.02, 0.5, 4.0), "cell_fall": (0.01, 0.25, 2.0),
@@ -24,10 +30,7 @@ def garbled(cell):
     return read_library(CASES / "garbled.lib", cell)
 
 
-def row(rows, label):
-    return next(figure for figure in rows if figure.label.startswith(label))
-
-
+# Liberty tables
 @pytest.mark.parametrize("kind", PLANES)
 def test_bilinear_is_exact_on_linear_table(kind):
     first, slope, load_slope = PLANES[kind]
@@ -98,6 +101,11 @@ def test_unset_pdk_root_fails(monkeypatch):
         kit_comparison.kit_path("tt")
 
 
+def test_corner_without_kit_file_fails():
+    with pytest.raises(LibertyError, match="no kit Liberty file for corner nokit"):
+        kit_comparison.kit_path("nokit")
+
+
 def test_cell_name_is_not_taken_for_a_longer_one():
     # Read linear_inv_1, which follows linear_inv_12 in the file
     cell = linear()
@@ -106,60 +114,495 @@ def test_cell_name_is_not_taken_for_a_longer_one():
     assert cell.leakage == 0.003
 
 
-def test_load_is_four_own_inputs():
+def test_load_of_inputs_is_four_own_inputs():
     assert load_of_inputs(linear()) == pytest.approx(4 * 0.002)
     assert load_of_inputs(linear("linear_inv_12")) == pytest.approx(4 * 0.004)
 
 
-def test_each_cell_is_read_at_its_own_load():
-    rows = figures(linear(), linear("linear_inv_12"))
-    first, slope, load_slope = PLANES["cell_rise"]
-    delay = row(rows, "delay, cell_rise")
-    assert delay.ours == pytest.approx(first + slope * 0.05 + load_slope * 0.008)
-    assert delay.kit == pytest.approx(first + slope * 0.05 + load_slope * 0.016)
+# When conditions
+STATE = {"A": True, "B": False, "C": True}
+WHEN = [("A", True), ("!A", False), ("B", False), ("!!B", False), ("A & B", False),
+        ("A&C", True), ("A | B", True), ("B | B", False), ("B | A & C", True),
+        ("(B | A) & !C", False), ("!(A & B)", True), ("  A  &  ( B | C )  ", True),
+        ("B & A | C", True), ("B & (A | C)", False)]
 
 
+@pytest.mark.parametrize("text, value", WHEN, ids=[case[0] for case in WHEN])
+def test_when_evaluates(text, value):
+    assert evaluate(text, STATE) is value
+
+
+UNPARSABLE = [("A &", "ends where a pin"), ("& A", "'&' where a pin belongs"),
+              ("A B", "'B' after a whole condition"), ("(A", "unclosed"),
+              ("A)", "'\\)' after a whole condition"), ("A ^ B", "cannot read"),
+              ("A + B", "cannot read"), ("", "is empty"), ("A'", "cannot read"),
+              ("A & D", "names pin D")]
+
+
+@pytest.mark.parametrize("text, message", UNPARSABLE,
+                         ids=[case[0] or "empty" for case in UNPARSABLE])
+def test_unparsable_when_fails(text, message):
+    with pytest.raises(LibertyError, match=message):
+        evaluate(text, STATE)
+
+
+# Liberty leakage by state
+def test_leakage_is_the_one_state_that_holds():
+    flop = liberty_figures.read_flip_flop(CYCLE, "cycle_dff_1")
+    states = {"low": {"CLK": False, "D": False, "Q": False, "SLEEP": False},
+              "clock high": {"CLK": True, "D": False, "Q": True, "SLEEP": False},
+              "asleep": {"CLK": False, "D": False, "Q": False, "SLEEP": True}}
+    assert liberty_figures.flip_flop_leakage(flop, states) == {
+        "low": 0.011, "clock high": 0.013, "asleep": 0.02}
+
+
+@pytest.mark.parametrize("cell, state, count", [
+    ("two_leakage_dff_1", {"CLK": False, "D": False, "Q": False, "SLEEP": False}, 2),
+    ("cycle_dff_1", {"CLK": False, "D": True, "Q": False, "SLEEP": False}, 0)],
+    ids=["two-hold", "none-holds"])
+def test_leakage_state_that_is_not_one_group_fails(cell, state, count):
+    flop = liberty_figures.read_flip_flop(CYCLE, cell)
+    with pytest.raises(LibertyError, match=f"{count} leakage_power groups hold"):
+        liberty_figures.flip_flop_leakage(flop, {"state": state})
+
+
+# Liberty energy a cycle, against hand values
+#
+# cycle_dff_1 at 50 ps and 0.006 pF, VDD 2.0 V, SLEEP low: D's `!CLK` group
+# gives 0.002 (rise) and 0.005 (fall); CLK's `!D & !SLEEP & !Q` 0.011 and
+# 0.021, `D & !SLEEP & Q` 0.031 and 0.041, and the group without `when`
+# 0.0005 and 0.0007 on every edge; Q's arc from CLK 0.057 (rise) and 0.027
+# (fall); the load's C V squared 0.024.
+#   held low:  0.011 + 0.0005 + 0.021 + 0.0007 = 0.0332
+#   held high: 0.031 + 0.0005 + 0.041 + 0.0007 = 0.0732
+#   Q rise:    0.002 + 0.0005 + 0.057 + (0.041 + 0.0007) + 0.024 = 0.1252
+#   Q fall:    0.005 + 0.0005 + 0.027 + (0.021 + 0.0007) = 0.0542
+HAND = {"held_low": 0.0332, "held_high": 0.0732, "q_rise": 0.1252, "q_fall": 0.0542}
+
+
+def test_cycle_energy_matches_the_hand_values():
+    energy = liberty_figures.cycle_energy(CYCLE, "cycle_dff_1", 0.05, 0.006, {"SLEEP": False})
+    assert energy.cycles == pytest.approx(HAND, abs=1e-12)
+    assert energy.held == pytest.approx((0.0332 + 0.0732) / 2, abs=1e-12)
+    assert energy.toggling == pytest.approx((0.1252 + 0.0542) / 2, abs=1e-12)
+
+
+def test_cycle_energy_without_pin_power_counts_q_and_the_load():
+    # No D or CLK groups: held reads 0, toggling (0.057 + 0.024 + 0.027) / 2
+    energy = liberty_figures.cycle_energy(CYCLE, "bare_dff_1", 0.05, 0.006, {"SLEEP": False})
+    assert energy.held == 0.0
+    assert energy.toggling == pytest.approx(0.054, abs=1e-12)
+
+
+@pytest.mark.parametrize("cell, held, message", [
+    ("cycle_dff_1", {}, "names pin SLEEP"),
+    ("garbled_when_dff_1", {"SLEEP": False}, "'&' where a pin belongs"),
+    ("unknown_pin_dff_1", {"SLEEP": False}, "names pin SCAN"),
+    ("short_values_dff_1", {"SLEEP": False}, "values has 1 points, index_1 has 2"),
+    ("swapped_template_dff_1", {"SLEEP": False}, "needs input_transition_time alone"),
+    ("nokit_dff_1", {"SLEEP": False}, "no cell nokit_dff_1")],
+    ids=["held-pin-missing", "garbled-when", "unknown-pin", "short-values", "swapped-template",
+         "missing-cell"])
+def test_cycle_energy_of_a_broken_cell_fails(cell, held, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty_figures.cycle_energy(CYCLE, cell, 0.05, 0.006, held)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.09 * (1 + 1e-6), 0.006, "lies outside index_1"),
+    (0.05, 0.011 * (1 + 1e-6), r"lies outside index_2 \(load\)")],
+    ids=["slew-just-past", "load-just-past"])
+def test_cycle_energy_past_a_table_fails(slew, load, message):
+    with pytest.raises(LibertyError, match=message):
+        liberty_figures.cycle_energy(CYCLE, "cycle_dff_1", slew, load, {"SLEEP": False})
+
+
+def test_operating_voltage_is_the_default_conditions():
+    assert liberty_figures.operating_voltage(CYCLE) == 2.0
+    assert liberty_figures.operating_voltage(CASES / "linear.lib") == 1.5
+    with pytest.raises(LibertyError, match="no default_operating_conditions"):
+        liberty_figures.operating_voltage(CASES / "garbled.lib")
+
+
+def test_inverter_liberty_figures_at_one_point():
+    # Planes of linear.lib at 50 ps and 0.008 pF; VDD 1.5 V
+    slew, load = 0.05, 0.008
+    view = liberty_figures.inverter_figures(CASES / "linear.lib", "linear_inv_12", slew, load,
+                                            kit_bench.INVERTER_STATES)
+
+    def plane(kind):
+        first, slope, load_slope = PLANES[kind]
+        return first + slope * slew + load_slope * load
+
+    assert view.delay_rise == pytest.approx(plane("cell_rise"))
+    assert view.transition_fall == pytest.approx(plane("fall_transition"))
+    internal = plane("rise_power") + plane("fall_power")
+    assert view.internal == pytest.approx(internal)
+    assert view.energy == pytest.approx(internal + load * 1.5 ** 2)
+    assert view.leakage == {"A low": 0.03, "A high": 0.01}
+
+
+# Rows and ratios
 def test_ratio_is_ours_over_kit():
     assert ratio(3.0, 2.0) == pytest.approx(1.5)
     assert ratio(2.0, 3.0) == pytest.approx(2 / 3)
     assert ratio(1.0, 0.0) is None
 
 
-def test_ratio_direction_in_rows_both_ways():
-    small, large = linear(), linear("linear_inv_12")
-    assert row(figures(small, large), "area").ratio == pytest.approx(2.5 / 9.5)
-    assert row(figures(large, small), "area").ratio == pytest.approx(9.5 / 2.5)
-    leak = row(figures(small, large), "leakage, cell_leakage_power")
-    assert (leak.ours, leak.kit) == (0.003, 0.02)
+@pytest.mark.parametrize("ours, kit", [(3.0, 2.0), (2.0, 3.0)], ids=["ours-above", "kit-above"])
+def test_row_ratios_in_both_orders(ours, kit):
+    row = Row("figure", (ours, kit), (kit, ours))
+    assert row.simulated_ratio == pytest.approx(ours / kit)
+    assert row.liberty_ratio == pytest.approx(kit / ours)
+    assert row.agreement(0) == pytest.approx(kit / ours)
+    assert row.agreement(1) == pytest.approx(ours / kit)
 
 
-def test_energy_sum_adds_rise_and_fall():
-    rows = figures(linear(), linear("linear_inv_12"))
-    total = row(rows, "internal energy, rise_power + fall_power")
-    assert total.ours == pytest.approx(row(rows, "internal energy, rise_power").ours
-                                       + row(rows, "internal energy, fall_power").ours)
+@pytest.mark.parametrize("states, state", [({"A": 2.0, "B": 1.0}, "A"),
+                                           ({"A": 1.0, "B": 2.0}, "B")],
+                         ids=["first-greatest", "second-greatest"])
+def test_greatest_state_in_both_orders(states, state):
+    assert greatest(states) == Picked(states[state], state)
+
+
+def simulated_flip_flop(scale, leakage):
+    figures = {"clock_to_q_rise": 0.5 * scale, "clock_to_q_fall": 0.4 * scale,
+               "transition_rise": 0.2 * scale, "transition_fall": 0.1 * scale,
+               "setup_rise": 0.07 * scale, "setup_fall": 0.12 * scale,
+               "energy_held": 0.04 * scale, "energy_toggling": 0.09 * scale}
+    return {**figures, "leakage": leakage}
+
+
+def liberty_flip_flop(scale, leakage, pin_power=True):
+    return FlipFlopLiberty({"cell_rise": 0.5 * scale, "cell_fall": 0.4 * scale,
+                            "rise_transition": 0.2 * scale, "fall_transition": 0.1 * scale},
+                           {"rise": 0.07 * scale, "fall": 0.12 * scale},
+                           CycleEnergy(0.04 * scale if pin_power else 0.0, 0.09 * scale, {}),
+                           leakage, pin_power, 10.0)
+
+
+def row(rows, label):
+    return next(entry for entry in rows if entry.label.startswith(label))
+
+
+@pytest.mark.parametrize("ours_scale, kit_scale", [(2.0, 1.0), (1.0, 2.0)],
+                         ids=["ours-above", "kit-above"])
+def test_flip_flop_rows_in_both_orders(ours_scale, kit_scale):
+    # Leakage states whose greatest differs between the cells and between the orders
+    ours_leak = {"!CLK & !D & !Q": 0.01 * ours_scale, "CLK & D & Q": 0.03 * ours_scale}
+    kit_leak = {"!CLK & !D & !Q": 0.04 * kit_scale, "CLK & D & Q": 0.02 * kit_scale}
+    rows = flip_flop_rows((simulated_flip_flop(ours_scale, ours_leak),
+                           simulated_flip_flop(kit_scale, kit_leak)),
+                          (liberty_flip_flop(ours_scale, ours_leak),
+                           liberty_flip_flop(kit_scale, kit_leak)))
+    expected = ours_scale / kit_scale
+    for entry in rows[:-2]:
+        assert entry.simulated_ratio == pytest.approx(expected), entry.label
+        assert entry.liberty_ratio == pytest.approx(expected), entry.label
+    worst = row(rows, "leakage, greatest")
+    assert worst.simulated == (Picked(0.03 * ours_scale, "CLK & D & Q"),
+                               Picked(0.04 * kit_scale, "!CLK & !D & !Q"))
+    assert worst.simulated_ratio == pytest.approx(0.03 * ours_scale / (0.04 * kit_scale))
+    average = row(rows, "leakage, mean")
+    assert average.simulated_ratio == pytest.approx(0.02 * ours_scale / (0.03 * kit_scale))
+
+
+def test_flip_flop_rows_say_when_our_liberty_lacks_pin_power():
+    leak = {"!CLK & !D & !Q": 0.01}
+    rows = flip_flop_rows((simulated_flip_flop(1.0, leak), simulated_flip_flop(1.0, leak)),
+                          (liberty_flip_flop(1.0, leak, pin_power=False),
+                           liberty_flip_flop(1.0, leak)))
+    held = row(rows, "energy a cycle, D held")
+    assert held.liberty[0] == 0.0 and held.liberty_ratio == 0.0
+    assert "no internal_power on CLK or D yet, so it reads 0" in held.note
+    assert "counts only Q's arc" in row(rows, "energy a cycle, D toggling").note
+    text = "\n".join(kit_comparison.pair_table(kit_bench.FLIP_FLOPS, rows))
+    assert "so it reads 0 | 0.04 | 0.04 | 1 | 0 | 0.04 | 0 |" in text
 
 
 def test_unpaired_leakage_states_fail():
-    cell = linear()
-    other = replace(cell, state_leakage={"A": 0.004, "B": 0.002})
-    with pytest.raises(LibertyError, match="leakage states"):
-        figures(cell, other)
+    ours = simulated_flip_flop(1.0, {"!CLK & !D & !Q": 0.01})
+    kit = simulated_flip_flop(1.0, {"CLK & D & Q": 0.01})
+    with pytest.raises(ComparisonError, match="flip-flop leakage: one has states"):
+        flip_flop_rows((ours, kit), (liberty_flip_flop(1.0, ours["leakage"]),
+                                     liberty_flip_flop(1.0, kit["leakage"])))
 
 
+@pytest.mark.parametrize("ours, kit", [(0.2, 0.1), (0.1, 0.2)], ids=["ours-above", "kit-above"])
+def test_inverter_rows_and_table_in_both_orders(ours, kit):
+    def simulated(value):
+        return {"delay_rise": value, "delay_fall": value, "transition_rise": value,
+                "transition_fall": value, "energy": value, "internal": value,
+                "leakage": {"A low": value, "A high": 2 * value}}
+
+    def liberty(value):
+        return Inverter(value, value, value, value, value, value,
+                        {"A low": value, "A high": 2 * value})
+
+    rows = inverter_rows((simulated(ours), simulated(kit)), (liberty(ours), liberty(kit)))
+    assert [entry.simulated_ratio for entry in rows] == pytest.approx([ours / kit] * len(rows))
+    text = "\n".join(kit_comparison.pair_table(kit_bench.INVERTERS, rows))
+    shown = f"{ours / kit:.3g}"
+    assert f"| delay, output rise (ns) | {ours:g} | {kit:g} | {shown} | {ours:g} | {kit:g} | " \
+           f"{shown} |" in text
+
+
+def test_zero_kit_value_shows_undefined():
+    text = "\n".join(kit_comparison.pair_table(kit_bench.INVERTERS,
+                                               [Row("figure", (1.0, 0.0), (1.0, 0.0))]))
+    assert text.count("undefined (kit value is 0)") == 2
+
+
+@pytest.mark.parametrize("ours, kit", [((0.5, 2.0), (3.0, 0.25)), ((2.0, 0.5), (0.25, 3.0))],
+                         ids=["first-row-least", "first-row-greatest"])
+def test_agreement_range_in_both_orders(ours, kit):
+    # Liberty over simulation of ours is ours[n], of the kit kit[n], for rows one and two
+    rows = [Row(f"figure {n}", (1.0, 1.0), (ours[n], kit[n])) for n in (0, 1)]
+    sections = ((kit_bench.INVERTERS, rows),)
+    low, high = kit_comparison.agreement_range(sections, 0)
+    assert (low[1], high[1]) == (0.5, 2.0)
+    assert low[0].endswith(f"figure {ours.index(0.5)}")
+    low, high = kit_comparison.agreement_range(sections, 1)
+    assert (low[1], high[1]) == (0.25, 3.0)
+    assert high[0].endswith(f"figure {kit.index(3.0)}")
+
+
+# Bench inputs
+def test_missing_netlist_names_the_command(tmp_path):
+    with pytest.raises(BenchError, match="run 'signoff extract signoff/zpg.toml zpg_inv_1' first"):
+        kit_bench.netlist("zpg_inv_1", tmp_path)
+    with pytest.raises(BenchError, match="no netlist"):
+        kit_comparison.check_netlists(tmp_path)
+
+
+def test_missing_kit_cell_fails(tmp_path):
+    nokit = Pair("inverter", "zpg_inv_1", "nokit_inv_1", "A")
+    with pytest.raises(LibertyError, match="no cell nokit_inv_1"):
+        kit_comparison.loads(kit_comparison.kit_path("tt"), (nokit,))
+    with pytest.raises(BenchError, match="signoff extract signoff/zpg.toml nokit_inv_1"):
+        kit_bench.netlist(nokit.kit)
+
+
+def test_netlist_without_a_pin_fails(tmp_path):
+    (tmp_path / "zpg_inv_1.spice").write_text(".subckt zpg_inv_1 A VPWR VGND\n.ends\n")
+    instance = kit_bench.Instance("inv_ours", kit_bench.INVERTERS, "ours", "inverter")
+    with pytest.raises(BenchError, match="netlist has no port Y"):
+        kit_bench.instance_lines(instance, kit_bench.ports("zpg_inv_1", tmp_path), 0.01)
+
+
+def test_netlist_with_an_unknown_port_fails():
+    instance = kit_bench.Instance("inv_ours", kit_bench.INVERTERS, "ours", "inverter")
+    with pytest.raises(BenchError, match="port SCAN is neither"):
+        kit_bench.instance_lines(instance, ["A", "Y", "SCAN", "VPWR", "VGND"], 0.01)
+
+
+def test_loads_are_four_kit_pins():
+    loads = kit_comparison.loads(kit_comparison.kit_path("tt"))
+    assert loads == pytest.approx({"inverter": 4 * 0.002302, "flip_flop": 4 * 0.001678})
+
+
+# Deck
+@pytest.fixture(scope="module")
+def deck_text():
+    corner = config.corner("tt")
+    return kit_bench.deck(corner, {"inverter": 0.009, "flip_flop": 0.0067}, "models.spice",
+                          "gmin=1e-15")
+
+
+def test_deck_drives_both_cells_alike(deck_text):
+    lines = deck_text.splitlines()
+    for pin, name in (("a", "inv"), ("d", "dff_a"), ("clk", "dff_a"), ("d", "dff_b")):
+        ours = next(line for line in lines if line.startswith(f"v{pin}_{name}_ours "))
+        kit = next(line for line in lines if line.startswith(f"v{pin}_{name}_kit "))
+        assert ours.split(None, 3)[3] == kit.split(None, 3)[3]
+    for name, load in (("inv", "0.009p"), ("dff_a", "0.0067p"), ("dff_b", "0.0067p")):
+        for side in kit_bench.SIDES:
+            assert f"C{name}_{side} " in deck_text and f" 0 {load}" in deck_text
+
+
+def test_deck_ties_sleep_low_and_every_supply_to_its_source(deck_text):
+    call = next(line for line in deck_text.splitlines() if line.startswith("Xdff_a_ours "))
+    # Ports: D CLK SLEEP Q VPWR VGND KAPWR KAGND VDDV VSSV VPB VNB
+    assert call.split()[1:13] == ["d_dff_a_ours", "clk_dff_a_ours", "0", "q_dff_a_ours",
+                                  "sup_dff_a_ours", "0", "sup_dff_a_ours", "0",
+                                  "sup_dff_a_ours", "0", "sup_dff_a_ours", "0"]
+    kit = next(line for line in deck_text.splitlines() if line.startswith("Xdff_a_kit "))
+    # Ports: CLK D VGND VNB VPB VPWR Q
+    assert kit.split()[1:8] == ["clk_dff_a_kit", "d_dff_a_kit", "0", "0", "sup_dff_a_kit",
+                                "sup_dff_a_kit", "q_dff_a_kit"]
+
+
+def test_deck_makes_every_lasting_vector_before_the_first_analysis(deck_text):
+    lines = deck_text.splitlines()
+    first = next(n for n, line in enumerate(lines) if line.startswith("tran "))
+    for k in range(len(kit_bench.SEARCHES)):
+        for name in ("low", "high", "offset", "start", "end", "judge"):
+            made = [n for n, line in enumerate(lines) if line.startswith(f"let {name}_{k} = ")]
+            assert made and made[0] < first, (name, k)
+
+
+def test_deck_bisects_by_a_step_count(deck_text):
+    assert f"repeat {kit_bench.SEARCH_STEPS}" in deck_text
+    low, high = kit_bench.SEARCH_RANGE_NS
+    assert (high - low) / 2 ** kit_bench.SEARCH_STEPS < 0.001
+
+
+# Printed lines
+def bisection(limit, rising, steps=kit_bench.SEARCH_STEPS, vdd=VDD):
+    """Rows that ngspice prints for a flip-flop whose setup is `limit` ns."""
+    low, high = kit_bench.SEARCH_RANGE_NS
+    rows = []
+    for _ in range(steps):
+        offset = (low + high) / 2
+        passed = offset >= limit
+        rows.append((offset, (vdd if rising else 0.0) if passed else (0.0 if rising else vdd)))
+        if passed:
+            high = offset
+        else:
+            low = offset
+    return rows
+
+
+def step_log(rows_of_searches):
+    return "\n".join(f"STEP {k} {offset * 1e-9:.6e} {level:.6g}"
+                     for step in range(kit_bench.SEARCH_STEPS)
+                     for k, rows in enumerate(rows_of_searches)
+                     for offset, level in [rows[step]])
+
+
+@pytest.mark.parametrize("limit, rising", [(0.0767, True), (0.1494, False), (-0.02, True)],
+                         ids=["rise", "fall", "negative"])
+def test_setup_is_the_least_passing_offset(limit, rising):
+    rows = kit_bench.read_steps(step_log([bisection(limit, rising)] * 4))[0]
+    found = kit_bench.setup_boundary(rows, rising, VDD)
+    low, high = kit_bench.SEARCH_RANGE_NS
+    assert limit <= found <= limit + (high - low) / 2 ** kit_bench.SEARCH_STEPS + 1e-9
+
+
+@pytest.mark.parametrize("level, rising, passed", [
+    (VDD / 2 + 1e-9, True, True), (VDD / 2 - 1e-9, True, False),
+    (VDD / 2 - 1e-9, False, True), (VDD / 2 + 1e-9, False, False)],
+    ids=["rise-just-inside", "rise-just-past", "fall-just-inside", "fall-just-past"])
+def test_setup_judges_q_at_half_vdd(level, rising, passed):
+    # Step 0 at 0.5 ns with the level under test; step 1 goes the other way
+    pass_level, fail_level = (VDD, 0.0) if rising else (0.0, VDD)
+    rows = [(0.5, level), (0.0 if passed else 1.0, fail_level if passed else pass_level)]
+    found = kit_bench.setup_boundary(rows, rising, VDD)
+    assert found == (0.5 if passed else 1.0)
+
+
+def test_setup_that_never_fails_fails():
+    with pytest.raises(BenchError, match="every offset passes"):
+        kit_bench.setup_boundary(bisection(-1.0, True), True, VDD)
+
+
+def test_setup_that_never_passes_fails():
+    with pytest.raises(BenchError, match="no offset up to 1.5 ns passes"):
+        kit_bench.setup_boundary(bisection(2.0, True), True, VDD)
+
+
+def test_setup_step_off_the_bisection_fails():
+    rows = bisection(0.08, True)
+    rows[3] = (rows[3][0] + 0.01, rows[3][1])
+    with pytest.raises(BenchError, match="step 3 tried"):
+        kit_bench.setup_boundary(rows, True, VDD)
+
+
+@pytest.mark.parametrize("line", ["STEP 0 5.0E-10 1.2x", "STEP 0 5.0E-10", "STEP x 5E-10 1.8",
+                                  "STEP 0 5E-10 1.8 extra"],
+                         ids=["bad-number", "missing-field", "bad-index", "extra-field"])
+def test_garbled_step_line_fails(line):
+    log = step_log([bisection(0.1, True)] * 4) + "\n" + line
+    with pytest.raises(BenchError, match="unreadable line"):
+        kit_bench.read_steps(log)
+
+
+def test_truncated_steps_fail():
+    log = "\n".join(step_log([bisection(0.1, True)] * 4).splitlines()[:-1])
+    with pytest.raises(BenchError, match="printed 11 of 12 steps"):
+        kit_bench.read_steps(log)
+
+
+def test_step_of_an_unknown_search_fails():
+    log = step_log([bisection(0.1, True)] * 4) + "\nSTEP 4 5E-10 1.8"
+    with pytest.raises(BenchError, match="line of search 4; the run has 4 searches"):
+        kit_bench.read_steps(log)
+
+
+def test_references_read_and_fail_when_garbled_or_missing():
+    log = "\n".join(f"REFERENCE {k} {(0.3 + k / 10) * 1e-9:.6E}" for k in range(4))
+    assert kit_bench.read_references(log) == pytest.approx([0.3, 0.4, 0.5, 0.6])
+    with pytest.raises(BenchError, match="one REFERENCE line per search"):
+        kit_bench.read_references("\n".join(log.splitlines()[:3]))
+    with pytest.raises(BenchError, match="unreadable line"):
+        kit_bench.read_references(log + "\nREFERENCE 1 nan?")
+
+
+# Waveform figures
+@pytest.mark.parametrize("value, high, passed", [
+    (0.9 * VDD + 1e-9, True, True), (0.9 * VDD - 1e-9, True, False),
+    (0.1 * VDD - 1e-9, False, True), (0.1 * VDD + 1e-9, False, False)],
+    ids=["high-just-inside", "high-just-past", "low-just-inside", "low-just-past"])
+def test_level_check_at_its_band_edges(value, high, passed):
+    if passed:
+        kit_bench.check_level(value, high, VDD, "Q")
+    else:
+        with pytest.raises(BenchError, match="sits at"):
+            kit_bench.check_level(value, high, VDD, "Q")
+
+
+def test_supply_energy_by_hand():
+    # 1 uA drawn for 10 ns at 1.8 V is 18 fJ; 100 nW over the 10 ns is 1 fJ
+    time = numpy.array([0.0, 5.0, 10.0, 20.0])
+    supply = numpy.array([-1e-6, -1e-6, -1e-6, -1e-6])
+    assert kit_bench.supply_energy(time, supply, VDD, 0.0, 10.0, 100.0) == pytest.approx(0.017)
+
+
+# Real inputs
 def test_real_areas():
-    kit = read_library(kit_comparison.kit_path("tt"), kit_comparison.KIT).cell
-    ours = read_library(kit_comparison.our_path("tt"), kit_comparison.OURS).cell
-    assert kit.area == 3.7536
-    assert ours.area == 5.6304
+    assert kit_comparison.area(kit_comparison.kit_path("tt"), "sky130_fd_sc_hd__inv_1") == 3.7536
+    assert kit_comparison.area(kit_comparison.our_path("tt"), "zpg_inv_1") == 5.6304
 
 
 def test_kit_cell_rise_lies_among_its_neighbours():
     # Surrounding cell_rise values of sky130_fd_sc_hd__inv_1, copied from the kit's
     # tt_025C_1v80 Liberty file: slew 0.0230506 ns with loads 0.00356533 and 0.00952062 pF
     # gives 0.0439316 and 0.078324 ns; slew 0.0531329 ns gives 0.0566328 and 0.0903158 ns.
-    kit = read_library(kit_comparison.kit_path("tt"), kit_comparison.KIT).cell
+    kit = read_library(kit_comparison.kit_path("tt"), "sky130_fd_sc_hd__inv_1").cell
     load = load_of_inputs(kit)
     assert 0.00356533 <= load <= 0.00952062
     value = kit.tables["cell_rise"].at(kit_comparison.INPUT_SLEW, load)
     assert 0.0439316 <= value <= 0.0903158
+
+
+def test_kit_flip_flop_figures_at_tt():
+    # The kit's dfxtp_1 at tt: CLK rise_power 0.0174124 pJ at slew 0.0531329 ns and
+    # 0.0176956 at 0.0230506, so 50 ps lies between them
+    path = kit_comparison.kit_path("tt")
+    flop = liberty_figures.read_flip_flop(path, "sky130_fd_sc_hd__dfxtp_1")
+    assert (flop.clock, flop.data, flop.output, flop.voltage) == ("CLK", "D", "Q", 1.8)
+    state = {"CLK": False, "D": False, "Q": False}
+    clock_rise = liberty_figures.pin_energy(flop, "CLK", True, state, 0.05)
+    assert 0.0174124 <= clock_rise <= 0.0176956
+    assert liberty_figures.setup_push_out(flop) == 10.0
+
+
+# A whole corner through ngspice
+def test_tt_corner_end_to_end(tmp_path):
+    corner = config.corner("tt")
+    print("test_kit_comparison: simulating tt ...")
+    entry = kit_comparison.run_corner(corner, tmp_path / "tt")
+    text = kit_comparison.report([entry], {"inverter": (5.6304, 3.7536),
+                                           "flip_flop": (39.4128, 20.0192)}, "a test tree")
+    assert "## tt" in text and "### Liberty over simulation" in text
+    rows = {entry_row.label: entry_row for entry_row in entry.flip_flop_rows}
+
+    # Check the figures against the physics the cells share
+    inverter = {entry_row.label: entry_row for entry_row in entry.inverter_rows}
+    assert inverter["delay, output rise (ns)"].simulated_ratio == pytest.approx(1.0, abs=0.05)
+    for label in ("setup, D rise (ns)", "setup, D fall (ns)"):
+        ours, kit = rows[label].simulated
+        assert 0.0 < ours < 0.5 and 0.0 < kit < 0.5, label
+    held = rows["energy a cycle, D held (pJ)"].simulated
+    toggling = rows["energy a cycle, D toggling (pJ)"].simulated
+    assert all(0 < a < b for a, b in zip(held, toggling))

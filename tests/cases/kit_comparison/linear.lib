@@ -5,6 +5,12 @@ library ("linear") {
   voltage_unit : "1V";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, pf);
+  default_operating_conditions : "typical_1v5";
+  operating_conditions ("typical_1v5") {
+    process : 1;
+    temperature : 25;
+    voltage : 1.5;
+  }
   lu_table_template ("delay_3x3") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

@@ -49,7 +49,7 @@ Hold CLK low at every zpg flip-flop from before SLEEP rises until wake-up has co
 | minimum pulse width | the shortest CLK pulse after which Q settles within 10% of its new rail 3 ns later |
 | leakage | supply power in each static input state |
 
-The characteriser tightens ngspice's time-step control beyond the `[spice]` options (reltol=1e-5, trtol=0.3), because a 10 ps output edge needs sub-picosecond steps for its 20 to 80% time. The Verilog models in `cells/NAME/NAME.v` are written by `char/verilog.py` and take their delays from the tt Liberty file at 50 ps input slew and a load of four of the cell's own inputs. `reports/kit_comparison.md` compares zpg_inv_1 with the kit's sky130_fd_sc_hd__inv_1.
+The characteriser tightens ngspice's time-step control beyond the `[spice]` options (reltol=1e-5, trtol=0.3), because a 10 ps output edge needs sub-picosecond steps for its 20 to 80% time. The Verilog models in `cells/NAME/NAME.v` are written by `char/verilog.py` and take their delays from the tt Liberty file at 50 ps input slew and a load of four of the cell's own inputs. `reports/kit_comparison.md` sets zpg_inv_1 and zpg_dff_d0q0_1 beside the kit's sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__dfxtp_1. Its ratios come from one ngspice run a corner in which both cells of a pair share the same input ramp and load, and it gives each library's Liberty figures beside them, because the kit's Liberty and the installed models disagree. You write it again with `PYTHONPATH=. python3 -m char.kit_comparison` after `signoff extract signoff/zpg.toml` has extracted the four cells.
 
 ## Cells
 

@@ -69,22 +69,33 @@ The master feedback pulls down to KAGND rather than VSSV, because it is off in s
 
 ## Timing
 
-These figures are read from lib/zpg12_tt.lib and lib/zpg12_ss.lib as committed in 61abcea, which char/characterise.py wrote from the netlist of signoff extract (make extract lib). Delays are 50% to 50% and transitions 20% to 80%. The clock-to-Q and SLEEP-to-Q figures are interpolated at 50 ps input slew and a load of four D inputs (7.7 fF at tt, 7.5 fF at ss). Setup, hold and pulse width are the table points at 10 ps on both slews.
+These figures are read from lib/zpg12_tt.lib and lib/zpg12_ss.lib as committed in ea6e42c, which char/characterise.py wrote from the netlist of signoff extract. Delays are 50% to 50% and transitions 20% to 80%. The clock-to-Q and SLEEP-to-Q figures are interpolated at 50 ps input slew and a load of four D inputs (7.7 fF at tt, 7.5 fF at ss). Setup, hold and pulse width are the table points at 10 ps on both slews.
 
 | figure | tt | ss |
 |---|---|---|
-| CLK to Q, Q rising | 608 ps | 951 ps |
-| CLK to Q, Q falling | 379 ps | 603 ps |
-| Q rise / fall transition after CLK | 315 / 86 ps | 459 / 132 ps |
+| CLK to Q, Q rising | 608 ps | 953 ps |
+| CLK to Q, Q falling | 379 ps | 604 ps |
+| Q rise / fall transition after CLK | 315 / 86 ps | 462 / 132 ps |
 | SLEEP to Q, Q falling | 55 ps | 76 ps |
-| SLEEP to Q, Q rising (SLEEP falls with a stored 1) | 276 ps | 403 ps |
-| setup, D rising / D falling | 76.5 / 62.9 ps | 137.1 / 93.2 ps |
-| hold, D rising / D falling | -64.5 / -44.7 ps | -123.9 / -68.8 ps |
-| minimum pulse width, CLK high / low | 238.7 / 235.0 ps | 405.6 / 368.3 ps |
-| pin capacitance D / CLK / SLEEP | 1.91 / 1.92 / 2.18 fF | 1.86 / 1.87 / 2.13 fF |
+| SLEEP to Q, Q rising (SLEEP falls with a stored 1) | 277 ps | 406 ps |
+| setup, D rising / D falling | 74.6 / 148.8 ps | 140.2 / 256.4 ps |
+| hold, D rising / D falling | -62.7 / -44.1 ps | -115.9 / -63.9 ps |
+| minimum pulse width, CLK high / low | 227.1 / 230.0 ps | 388.9 / 363.3 ps |
+| pin capacitance D / CLK / SLEEP | 1.92 / 1.92 / 2.18 fF | 1.88 / 1.88 / 2.13 fF |
 | leakage, mean of seven states | 12.8 pW | 30.5 pW |
 
-Q rises slowly, because its pull-up is two pfet_01v8_hvt of 0.64 um in series, the widest that the cell's 21 sites allow.
+Setup and hold are the offsets at which clock-to-Q has grown by 10% over its value with a long setup or hold, under a load of four D inputs. Setup with D falling is the longer one, because a falling D must pull the master node up through the input inverter and the transmission gate before CLK closes them. Q rises slowly, because its pull-up is two pfet_01v8_hvt of 0.64 um in series, the widest that the cell's 21 sites allow.
+
+## Energy
+
+Energies are internal energies from the cell's supplies, less leakage, at 50 ps input slew. A CLK edge that moves Q is counted in Q's arc, and the CLK pin's own groups hold only edges with D and Q at the same level.
+
+| figure | Liberty condition | tt | ss |
+|---|---|---|---|
+| CLK rise + fall, D and Q low | `!D & !SLEEP & !Q` | 48.4 fJ | 38.7 fJ |
+| CLK rise + fall, D and Q high | `D & !SLEEP & Q` | 48.8 fJ | 41.2 fJ |
+| D rise + fall, CLK low | `!CLK` | 45.8 fJ | 38.2 fJ |
+| D rise + fall, CLK high | `CLK` | 6.5 fJ | 5.7 fJ |
 
 ## Size
 
