@@ -50,12 +50,16 @@ dff:
 	bash cells/export_netlists.sh
 	$(PYTHON) -m layout.build zpg_dff_d0q0_1
 
+# Draw one cell and judge it alone, with the tap that its DRC places beside it
 cell:
-	@test -n "$(CELL)" || { echo "usage: make cell CELL=NAME"; exit 2; }
-	bash cells/export_netlists.sh $(BUILD)/netlists
-	$(PYTHON) -m layout.build $(CELL)
+	@case " $(CELLS) " in *" $(CELL) "*) ;; \
+	  *) echo "make cell: unknown cell '$(CELL)'; use make cell CELL=NAME with NAME one of: $(CELLS)"; exit 2;; \
+	esac
+	bash cells/export_netlists.sh $(BUILD)/netlists $(sort $(CELL) zpg_tap_1)
+	$(PYTHON) -m layout.build $(sort $(CELL) zpg_tap_1)
 	$(PYTHON) -m layout.site $(BUILD)/lef/zpg12_site.lef
-	signoff run signoff/zpg.toml --only drawn,rebuilt -v
+	$(PYTHON) signoff/cell_config.py $(CELL) $(BUILD)/cell/$(CELL).toml
+	signoff run $(BUILD)/cell/$(CELL).toml --only drc,abutment,lvs,pex,lef,original,rebuilt -v
 
 signoff:
 	set -o pipefail; signoff run signoff/zpg.toml | tee $(BUILD)/signoff.txt

@@ -3,7 +3,8 @@
 #
 # Writes cells/NAME/NAME.spice beside every cells/NAME/NAME.sch as a
 # .subckt, using the xschem configuration that ships with the sky130A kit.
-# With a folder argument, writes FOLDER/NAME/NAME.spice instead.
+# With a folder argument, writes FOLDER/NAME/NAME.spice instead; cell names
+# after the folder export those cells alone.
 set -eu
 
 # Locate the kit configuration and the cells directory
@@ -14,6 +15,21 @@ output_root=""
 if [ $# -gt 0 ]; then
   mkdir -p "$1"
   output_root=$(cd "$1" && pwd -P)
+  shift
+fi
+
+# Pick the schematics: every one, or those of the named cells
+schematics=()
+if [ $# -gt 0 ]; then
+  for cell in "$@"; do
+    if [ ! -f "$cells_directory/$cell/$cell.sch" ]; then
+      echo "error: no schematic cells/$cell/$cell.sch" >&2
+      exit 1
+    fi
+    schematics+=("$cells_directory/$cell/$cell.sch")
+  done
+else
+  schematics=("$cells_directory"/*/*.sch)
 fi
 
 # Check the tools and the kit before starting
@@ -30,7 +46,7 @@ fi
 mkdir -p "$HOME/.xschem"
 
 count=0
-for schematic in "$cells_directory"/*/*.sch; do
+for schematic in "${schematics[@]}"; do
   # Skip the unexpanded pattern when there are no schematics
   [ -f "$schematic" ] || continue
   cell_directory=$(dirname "$schematic")
