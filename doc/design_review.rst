@@ -210,3 +210,102 @@ that part is built.
        supply the first stage from both KAPWR and KAGND.
      - Not built yet. Listed in ``signoff/pending`` under key
        wakerail:review:buffer_inner_node.
+
+Findings of the later reviews
+-----------------------------
+
+"Design review of the architecture" adds seven findings from two later
+readings of the plan: one of the changes made after the second review's cases,
+and one of the switch-sizing step. They are entered below in their order, in
+this project's words. None of their parts is built yet, so each stands in
+``signoff/pending`` under the key in its last column until the part and its
+test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26 10
+
+   * - number
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - status
+   * - 10
+     - high
+     - With clock edges inside the wake-up window, the last logic net moves
+       about 1 ns after the last edge, so the ZPG and footer-only times both
+       end near that edge and their ratio reads about 1.0 whatever the
+       switches do. "Hold CLK low until wake-up completes" then depends on
+       its own result.
+     - zpg_ns, footer_only_ns and settle_ns come from runs in which CLK is
+       held low and every input is fixed. first_edge_ns comes from separate
+       runs that each have a single clock edge.
+     - A test of the wake-up bench in which a run with a late clock edge
+       leaves zpg_ns unchanged, and a hand estimate of rail recovery
+       (C over I) against the bench.
+     - Not built yet; wakerail:review:wakeup_clock_edges.
+   * - 11
+     - high
+     - zpg_isohi_1's inner inverted SLEEP hangs from VSSV in a
+       footer-connected row. With VSSV held at VDD through 1 kohm it rises to
+       about 1.1 V at tt and 0.9 V at ss, so the NOR's n-device pulls X down
+       against the forcing p-device at a gate voltage near its threshold.
+       Every block that uses the cell loses at least one net.
+     - The inner SLEEP inverter of zpg_isohi_1 pulls down to KAGND.
+     - A retention bench of the forcing cells, or retention_cell, that
+       counts the inner node at tt and ss.
+     - Not built yet; wakerail:review:isohi_inner_sleep.
+   * - 12
+     - medium
+     - Hold repair after routing and fill moves a flip-flop by a site next
+       to an inserted buffer. Its met2 stub, already fixed, then misses its
+       VSSV pin, which opens it in the routed LVS, or lands on a clock
+       jumper, which shorts it.
+     - The clock tree and hold repair run on global-route parasitics before
+       the second power pass. After detailed routing the flow only analyses
+       setup and hold and fails on a violation.
+     - A flow test that forces a hold buffer next to a flip-flop and checks
+       that the stub still meets its pin, and the routed block's LVS.
+     - Not built yet; wakerail:review:hold_after_stubs.
+   * - 13
+     - high
+     - Switch sizing read the arrays' on-resistance from the switch bench,
+       which only signoff runs, after the block is built. A fresh CI build
+       has no such figure, so the flow would fail or have to run the bench
+       itself.
+     - The flow sizes with the specification's ss limits of 200 ohm for a
+       header array and 100 ohm for a footer array. The switch bench holds
+       every array to them in the same sign-off run.
+     - A sizing test on a case worked out by hand.
+     - Not built yet; wakerail:review:sizing_resistance.
+   * - 14
+     - medium
+     - s298 at a 10 ns clock needs 0.22 of an array even with all current
+       on the header, so the rounded count is always 1, and a factor of 2 or
+       swapped resistances cannot show in it.
+     - The flow reports the unrounded requirement of each rail.
+     - A test that compares one unrounded requirement with a hand
+       calculation from the cells' Liberty energies.
+     - Not built yet; wakerail:review:sizing_unrounded.
+   * - 15
+     - medium
+     - Sized on the cycle average, s1423 at ss draws about 1.4 pC from VDDV
+       within 0.5 ns of a clock edge. Through one array of 162 ohm that is
+       about 0.3 V of droop against an 80 mV budget, while timing on the
+       ideal-rail Liberty still passes.
+     - Each rail is also sized for the charge it delivers at a clock edge
+       over one clock-to-Q window.
+     - The active-mode droop bench holds the routed CI block's largest
+       droop at ss within the configured drop.
+     - Not built yet; wakerail:review:sizing_peak and wakerail:bench:droop.
+   * - 16
+     - medium
+     - An ngspice run of s298 under random patterns (about 850 devices, 100
+       cycles) takes 5 to 25 minutes on one thread, beyond the 8 minutes
+       that the block may take.
+     - The flow takes its currents from zero-delay toggle counts and the
+       Liberty energies. The ngspice run becomes the second simulation of
+       the average current, in ``make study``.
+     - The study's comparison of the two currents.
+     - Not built yet; wakerail:review:sizing_second_simulation.
