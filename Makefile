@@ -1,6 +1,8 @@
 # Wakerail library build
 
 CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1 zpg_hdr_4 zpg_ftr_4 zpg_dff_d0q0_1
+# Kit counterparts that reports/kit_comparison.md and its tests simulate
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1
 PYTHON ?= python3
 BUILD := build
 SHELL := bash
@@ -28,7 +30,7 @@ lef: layout
 
 # Characterise on the netlists that signoff extracts from the layouts
 extract: layout
-	signoff extract signoff/zpg.toml $(CELLS)
+	signoff extract signoff/zpg.toml $(CELLS) $(KIT_CELLS)
 
 char: extract
 	$(PYTHON) -m char.characterise --cells $(CELLS) --corners $(CORNERS) --build $(BUILD) --jobs $(JOBS)
