@@ -124,7 +124,7 @@ def sleep_events(waveforms, vdd, path):
     if crossing(time, sleep, 0.5 * vdd, True, falls) is not None:
         raise RetentionError(f"{path}: SLEEP rises a second time")
     if time[-1] < falls + WAKE_SETTLE:
-        raise RetentionError(f"{path}: ends {(time[-1] - falls) * 1e9:.1f} ns after SLEEP falls, "
+        raise RetentionError(f"{path}: ends {(time[-1] - falls) * 1e9:.3f} ns after SLEEP falls, "
                              f"before wake-up is judged at {WAKE_SETTLE * 1e9:.0f} ns (truncated?)")
     return begins, high, ends
 
@@ -153,7 +153,7 @@ def judge_run(waveforms, vdd, stored, path):
     if waveforms["vddv"][last] > BAND * vdd or waveforms["vssv"][last] < (1 - BAND) * vdd:
         raise RetentionError(
             f"{path}: the rails were not collapsed at the end of sleep (VDDV "
-            f"{waveforms['vddv'][last]:.3f} V, VSSV {waveforms['vssv'][last]:.3f} V), so the "
+            f"{waveforms['vddv'][last]:.4f} V, VSSV {waveforms['vssv'][last]:.4f} V), so the "
             f"bench did not reach its worst case")
 
     # Expect the sleep levels before sleep too, except SLEEP itself and Q

@@ -272,13 +272,21 @@ def characterise(cell, corner, netlist, ports, options, models, folder):
                  for name in TABLES]
         tables[key] = Tables(slews, loads, *grids)
 
-    # Pin capacitance from the charge at a middle grid point
+    return tables, leak, pin_capacitance(figures, corner.vdd)
+
+
+def pin_capacitance(figures, vdd):
+    """Rise and fall capacitance of each input pin in pF, the larger over its arcs.
+
+    Each arc's capacitance is the charge drawn from the input source over one
+    edge at a middle grid point, divided by VDD.
+    """
     capacitance = {}
     middle = (BASE_SLEWS[3], BASE_LOADS[3])
     for (pin, _), points_of_arc in figures.items():
         rise_charge = points_of_arc[middle]["rise_charge"]
         fall_charge = points_of_arc[middle]["fall_charge"]
         previous = capacitance.get(pin, (0.0, 0.0))
-        capacitance[pin] = (max(previous[0], rise_charge / corner.vdd * 1e12),
-                            max(previous[1], fall_charge / corner.vdd * 1e12))
-    return tables, leak, capacitance
+        capacitance[pin] = (max(previous[0], rise_charge / vdd * 1e12),
+                            max(previous[1], fall_charge / vdd * 1e12))
+    return capacitance

@@ -289,6 +289,42 @@ def test_keep_worst_takes_each_figure_on_its_own():
     assert entry == {"cell_rise": 2.0, "cell_fall": 3.0}
 
 
+# Pin capacitance, the larger over the arcs of a pin
+MIDDLE = (combinational.BASE_SLEWS[3], combinational.BASE_LOADS[3])
+
+
+def charges(rise_ff, fall_ff, vdd=1.8):
+    """Figures of one arc at the middle grid point, drawing C VDD for C in fF."""
+    return {MIDDLE: {"rise_charge": rise_ff * 1e-15 * vdd, "fall_charge": fall_ff * 1e-15 * vdd}}
+
+
+@pytest.mark.parametrize("outputs", [("X", "Y"), ("Y", "X")], ids=["larger-first", "larger-last"])
+def test_pin_capacitance_keeps_the_larger_arc(outputs):
+    arcs = {"X": charges(3.0, 4.0), "Y": charges(2.0, 1.0)}
+    figures = {("A", output): arcs[output] for output in outputs}
+    assert combinational.pin_capacitance(figures, 1.8)["A"] == pytest.approx((0.003, 0.004))
+
+
+@pytest.mark.parametrize("outputs", [("X", "Y"), ("Y", "X")],
+                         ids=["rise-first-fall-last", "fall-first-rise-last"])
+def test_pin_capacitance_takes_rise_and_fall_each_from_its_larger_arc(outputs):
+    arcs = {"X": charges(3.0, 1.0), "Y": charges(2.0, 4.0)}
+    figures = {("A", output): arcs[output] for output in outputs}
+    assert combinational.pin_capacitance(figures, 1.8)["A"] == pytest.approx((0.003, 0.004))
+
+
+def test_pin_capacitance_keeps_pins_apart():
+    figures = {("A", "Y"): charges(3.0, 4.0), ("B", "Y"): charges(2.0, 1.0)}
+    capacitance = combinational.pin_capacitance(figures, 1.8)
+    assert capacitance == {"A": pytest.approx((0.003, 0.004)), "B": pytest.approx((0.002, 0.001))}
+
+
+def test_pin_capacitance_without_the_middle_point_raises():
+    figures = {("A", "Y"): {(combinational.BASE_SLEWS[0], MIDDLE[1]): charges(3.0, 4.0)[MIDDLE]}}
+    with pytest.raises(KeyError):
+        combinational.pin_capacitance(figures, 1.8)
+
+
 # Bend detection at a midpoint between grid values 1 and 3
 FLOOR = combinational.BEND_FLOOR_NS
 RELATIVE = combinational.BEND_TOLERANCE

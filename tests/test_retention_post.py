@@ -1,5 +1,6 @@
 # Retention post script tests
 
+import fcntl
 import importlib.util
 import os
 import re
@@ -114,6 +115,48 @@ def test_band_follows_the_supply():
         assert bool(net(nets, "s1")["reasons"]) is lost
 
 
+# Judge each limit 1 ps or 0.1 mV inside and past it, with the cases of generate_limits.py
+@pytest.mark.parametrize("case", ["wake_just_long", "rails_inside", "settle_just_before",
+                                  "before_present"],
+                         ids=["wake-up", "virtual-rails", "settle", "before-sleep"])
+def test_run_just_inside_a_limit_is_judged_and_kept(tmp_path, case):
+    result = run_post(tmp_path, ["run:1"], {"run": case})
+    assert figures(result)["lost_nets"] == 0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wake_just_short", r"ends 49\.999 ns after SLEEP falls, before wake-up is judged at 50 ns"),
+    ("vddv_outside", r"rails were not collapsed .*\(VDDV 0\.1801 V, VSSV 1\.6201 V\)"),
+    ("vssv_outside", r"rails were not collapsed .*\(VDDV 0\.1799 V, VSSV 1\.6199 V\)"),
+    ("before_missing", r"no sample 1 ns before SLEEP rises"),
+], ids=["wake-up", "vddv", "vssv", "before-sleep"])
+def test_run_just_past_a_limit_cannot_be_judged(tmp_path, case, message):
+    result = run_post(tmp_path, ["run:1"], {"run": case})
+    assert result.returncode == 1
+    assert re.search(message, result.stderr), result.stderr
+    assert "lost_nets" not in result.stdout
+
+
+def test_net_out_of_its_band_just_before_the_settle_time_is_not_judged():
+    # Q is 0.3 V high 1 ps before the sleep window opens and low from its first sample
+    q = net(judge_case("settle_just_before"), "Q")
+    assert q["deviation"] == 0
+    assert not q["reasons"]
+
+
+def test_net_out_of_its_band_just_after_the_settle_time_counts(tmp_path):
+    result = run_post(tmp_path, ["run:1"], {"run": "settle_just_after"})
+    assert figures(result)["lost_nets"] == 1
+    assert re.search(r"^  Q .*left its rail by 0\.3000 V at 0\.0156 us", result.stdout, re.M)
+
+
+def test_level_before_sleep_is_read_from_the_sample_just_present():
+    # The only sample ahead of SLEEP's rise is 1 ps earlier than BEFORE asks
+    q = net(judge_case("before_present"), "Q")
+    assert q["before"] == pytest.approx(1.8)
+    assert not q["reasons"]
+
+
 # Pick the worst excursion and the worst net
 @pytest.mark.parametrize("case, moment", [("peak_early", 3e-6), ("peak_late", 6e-6)],
                          ids=["larger-first", "larger-last"])
@@ -195,19 +238,44 @@ def test_malformed_arguments_fail(tmp_path, arguments):
 # Show the two illegal clock phases losing the state (design review finding 2)
 ILLEGAL_LEADS = [0, 100, 200, 300, 500, 1000]
 
+# Name the message of a signoff run that finds its output folder in use
+BUSY = "another run is using"
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_illegal_clock_phases_lose_the_state(corner):
+
+def simulate_illegal(corner, out):
+    """Command and output of signoff sim on the illegal clock phases, written into out.
+
+    A signoff run that finds another run using out fails the test with a plain statement.
+    """
     if shutil.which("signoff") is None:
         pytest.fail("the signoff command is not on PATH")
-    command = ["signoff", "sim", "signoff/zpg.toml", "retention_illegal", "--corner", corner]
+    command = ["signoff", "sim", "signoff/zpg.toml", "retention_illegal", "--corner", corner,
+               "--out", str(out)]
+    print(f"running {' '.join(command)}")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
+    busy = [line for line in output.splitlines() if BUSY in line]
+    if busy:
+        pytest.fail(f"this test needs its signoff output folder {out} to itself, but another "
+                    f"signoff run is using it; signoff printed: {busy[0]}")
+    return command, result.returncode, output
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_illegal_clock_phases_lose_the_state(corner, tmp_path):
+    """Runs signoff sim on the illegal clock phases, and expects lost nets.
+
+    signoff writes into a folder of the test's own (--out), so another signoff run in the
+    project tree does not block it. Should signoff still find another run using that
+    folder, the test fails, says that it needs the folder to itself and shows what
+    signoff printed; it does not wait and retry.
+    """
+    command, code, output = simulate_illegal(corner, tmp_path / "signoff")
     match = re.search(rf"^retention_illegal {corner}: (.+)$", output, re.M)
     printed = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", match.group(1))) if match else {}
     if "lost_nets" not in printed:
-        pytest.fail(f"{' '.join(command)} printed no figures (exit {result.returncode}):\n"
+        pytest.fail(f"{' '.join(command)} printed no figures (exit {code}):\n"
                     f"{output[-3000:]}")
 
     # Expect the clock that is high at wake-up to lose nets
@@ -216,3 +284,17 @@ def test_illegal_clock_phases_lose_the_state(corner):
     # Expect some clock edge at SLEEP's rise to lose nets
     edges = [float(printed[f"lost_nets_edge_at_sleep_{lead}ps"]) for lead in ILLEGAL_LEADS]
     assert max(edges) > 0, output
+
+
+def test_output_folder_in_use_fails_with_a_plain_statement(tmp_path):
+    # Hold the folder's lock as a running signoff does
+    out = tmp_path / "signoff"
+    out.mkdir()
+    with open(out / ".signoff", "w") as mark:
+        fcntl.flock(mark, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(pytest.fail.Exception) as failure:
+            simulate_illegal("tt", out)
+    message = str(failure.value)
+    print(message)
+    assert f"needs its signoff output folder {out} to itself" in message
+    assert f"signoff printed: SIGNOFF ERROR: {BUSY} " in message

@@ -1,6 +1,8 @@
 # Switch bench hand check
 
+import fcntl
 import importlib.util
+import json
 import os
 import re
 import shutil
@@ -13,8 +15,17 @@ from char import config
 from layout import switch
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH_COMMAND = ["signoff", "sim", "signoff/zpg.toml", "switch", "--corner", "tt"]
+CONFIG = "signoff/zpg.toml"
+BENCH = "switch"
+DECK = Path("benches") / "switch.sp"
 FIGURES = ["header_ron_ohm", "footer_ron_ohm", "header_off_na", "footer_off_na"]
+
+# Plant the doubled off current in a copy of the bench
+FAULT_PATCH = ROOT / "tests" / "faults" / "switch_off_current_doubled.patch"
+FAULT_BENCH = "switch_off_current_doubled"
+
+# Name the message of a signoff run that finds its output folder in use
+BUSY = "another run is using"
 
 # Match the bench at tt
 VDD = 1.8
@@ -26,7 +37,7 @@ LOOSE_GMIN = 1e-12
 # Bound each comparison
 WIRING_LOW = 1.0
 WIRING_HIGH = 1.4
-OFF_FACTOR = 2.0
+OFF_FACTOR = 1.1
 LINEAR_TOLERANCE = 0.2
 GMIN_TOLERANCE = 0.2
 WIDE = 10.0
@@ -59,24 +70,74 @@ def within_factor(value, reference, factor):
     return reference / factor <= value <= reference * factor
 
 
-# Run the bench once
-@pytest.fixture(scope="module")
-def bench():
-    """Figures that the bench printed, or why there are none."""
+def simulate_bench(config, name, out):
+    """Figures that signoff sim printed for one bench at tt, or why there are none.
+
+    signoff writes into out, a folder of the test's own (--out), so another signoff run in
+    the project tree does not block it. Should signoff still find another run using that
+    folder, the tests that read these figures fail, say that they need the folder to
+    themselves and show what signoff printed; nothing waits and retries.
+    """
     if shutil.which("signoff") is None:
         return {}, "the signoff command is not on PATH"
-    result = subprocess.run(BENCH_COMMAND, cwd=ROOT, capture_output=True, text=True,
+    command = ["signoff", "sim", str(config), name, "--corner", "tt", "--out", str(out)]
+    print(f"running {' '.join(command)}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
-    match = re.search(r"^switch tt: (.+)$", output, re.M)
+    busy = [line for line in output.splitlines() if BUSY in line]
+    if busy:
+        return {}, (f"this test needs its signoff output folder {out} to itself, but another "
+                    f"signoff run is using it; signoff printed: {busy[0]}")
+    match = re.search(rf"^{name} tt: (.+)$", output, re.M)
     if not match:
-        return {}, (f"{' '.join(BENCH_COMMAND)} printed no figures "
+        return {}, (f"{' '.join(command)} printed no figures "
                     f"(exit {result.returncode}):\n{output[-3000:]}")
     figures = {}
     for pair in match.group(1).split(","):
-        name, value = pair.strip().split("=")
-        figures[name] = float(value)
+        figure, value = pair.strip().split("=")
+        figures[figure] = float(value)
     return figures, output
+
+
+# Run the bench once
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    """Figures that the bench printed, or why there are none."""
+    return simulate_bench(CONFIG, BENCH, tmp_path_factory.mktemp("switch") / "signoff")
+
+
+# Run a copy of the bench with the doubled off current once
+@pytest.fixture(scope="module")
+def doubled(tmp_path_factory):
+    """Figures of a patched copy of the bench, or why there are none.
+
+    The copy runs as one more bench of a configuration that includes the product's, so
+    signoff gives it the same cells, models and options. The product's deck is not touched.
+    """
+    folder = tmp_path_factory.mktemp("switch_fault")
+    if shutil.which("patch") is None:
+        return {}, "the patch command is not on PATH"
+    if not FAULT_PATCH.is_file():
+        return {}, f"{FAULT_PATCH.relative_to(ROOT)} is missing"
+
+    # Apply the fault to a copy of the deck
+    copy = folder / DECK
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / DECK, copy)
+    result = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch",
+                             "-d", str(folder), "-i", str(FAULT_PATCH)],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    print(f"patched a copy of {DECK}: {result.stdout.strip()}")
+    if result.returncode != 0 or copy.read_text() == (ROOT / DECK).read_text():
+        return {}, (f"{FAULT_PATCH.name} does not apply to a copy of {DECK} "
+                    f"(exit {result.returncode}):\n{result.stdout}{result.stderr}")
+
+    # Add the copy to a configuration that includes the product's
+    config = folder / "fault.toml"
+    config.write_text(f"include = {json.dumps(CONFIG)}\n\n[[bench]]\n"
+                      f"name = {json.dumps(FAULT_BENCH)}\ndeck = {json.dumps(str(copy))}\n")
+    return simulate_bench(config, FAULT_BENCH, folder / "signoff")
 
 
 def bench_figure(bench, name):
@@ -85,6 +146,16 @@ def bench_figure(bench, name):
     if name not in figures:
         pytest.fail(f"no {name} from the switch bench: {output[-3000:]}")
     return figures[name]
+
+
+def off_current_problem(kind, measured, device):
+    """Why an array's off current misses its lone fingers, or None if it is within OFF_FACTOR."""
+    print(f"{kind}: bench {measured:.4g} nA, lone fingers {device:.4g} nA, "
+          f"ratio {measured / device:.3f}")
+    if within_factor(measured, device, OFF_FACTOR):
+        return None
+    return (f"{kind} off current {measured:.4g} nA is {measured / device:.3f} times the "
+            f"{device:.4g} nA of lone fingers, outside a factor of {OFF_FACTOR}")
 
 
 # Simulate lone devices
@@ -169,6 +240,19 @@ def test_bench_prints_all_four_figures_at_tt(bench):
         assert bench_figure(bench, name) > 0, f"{name} is not positive"
 
 
+def test_output_folder_in_use_fails_with_a_plain_statement(tmp_path):
+    # Hold the folder's lock as a running signoff does
+    out = tmp_path / "signoff"
+    out.mkdir()
+    with open(out / ".signoff", "w") as mark:
+        fcntl.flock(mark, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        figures, reason = simulate_bench(CONFIG, BENCH, out)
+    print(reason)
+    assert figures == {}
+    assert f"needs its signoff output folder {out} to itself" in reason
+    assert f"signoff printed: SIGNOFF ERROR: {BUSY} " in reason
+
+
 def test_layout_draws_hvt_pfet_header_and_nfet_footer():
     assert array("header")["model"] == "sky130_fd_pr__pfet_01v8_hvt"
     assert array("footer")["model"] == "sky130_fd_pr__nfet_01v8"
@@ -196,24 +280,42 @@ def test_on_resistance_swapped_with_other_array_fails_the_bound(bench, lone, kin
         f"{kind} on-resistance also fits the {OTHER[kind]} devices (ratio {ratio:.3f})"
 
 
-# The extracted fingers carry drain diffusion, so the bench also counts the drain
-# junction leakage of the array; the lone finger has no diffusion area and no such
-# leakage. A factor of 2 either way leaves room for that and still catches a
-# doubled width or a swapped sense. The kit's off current per um changes with width
-# from one model bin to the next, so the lone device is a finger of the drawn width.
+# At tt the bench read 0.993 (header) and 0.980 (footer) times the lone fingers, a
+# little below them, so no drain junction leakage of the extracted fingers shows. A
+# factor of 1.1 either way leaves five times the larger deviation of 2%, and fails a
+# doubled or halved figure. The kit's off current per um changes with width from one
+# model bin to the next, so the lone device is a finger of the drawn width.
 @pytest.mark.parametrize("kind", ["header", "footer"])
-def test_off_current_within_factor_two_of_lone_fingers(bench, lone, kind):
+def test_off_current_within_factor_1_1_of_lone_fingers(bench, lone, kind):
     measured = bench_figure(bench, f"{kind}_off_na")
-    device = device_off_na(lone, kind)
-    print(f"{kind}: bench {measured:.4g} nA, lone fingers {device:.4g} nA, "
-          f"ratio {measured / device:.3f}")
-    assert within_factor(measured, device, OFF_FACTOR), \
-        f"{kind} off current {measured:.4g} nA against {device:.4g} nA from lone fingers"
+    problem = off_current_problem(kind, measured, device_off_na(lone, kind))
+    assert problem is None, problem
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5], ids=["doubled", "halved"])
+@pytest.mark.parametrize("kind", ["header", "footer"])
+def test_off_current_scaled_by_two_fails_the_window(bench, lone, kind, scale):
+    measured = bench_figure(bench, f"{kind}_off_na") * scale
+    assert off_current_problem(kind, measured, device_off_na(lone, kind)) is not None
+
+
+# Run the same check on a copy of the bench with the fault patch applied
+@pytest.mark.parametrize("kind", ["header", "footer"])
+def test_off_current_of_the_doubled_bench_fails_the_window(bench, doubled, lone, kind):
+    measured = bench_figure(doubled, f"{kind}_off_na")
+
+    # Check that the patched copy ran and printed twice the product's figure
+    product = bench_figure(bench, f"{kind}_off_na")
+    assert measured / product == pytest.approx(2.0, rel=1e-3), \
+        f"the patched bench printed {measured:.4g} nA, the product {product:.4g} nA"
+    problem = off_current_problem(kind, measured, device_off_na(lone, kind))
+    print(f"caught: {problem}")
+    assert problem is not None, f"the doubled {kind} off current passes the check"
 
 
 # The header array leaks several times the footer array at tt, so a swap shows
 @pytest.mark.parametrize("kind", ["header", "footer"])
-def test_off_current_swapped_with_other_array_fails_factor_two(bench, lone, kind):
+def test_off_current_swapped_with_other_array_fails_the_window(bench, lone, kind):
     measured = bench_figure(bench, f"{kind}_off_na")
     device = device_off_na(lone, OTHER[kind])
     print(f"{kind} bench over {OTHER[kind]} lone fingers: ratio {measured / device:.3f}")
