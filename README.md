@@ -2,9 +2,20 @@
 
 Wakerail is a SKY130 standard-cell library for zigzag power gating (ZPG), after "Cell-Based Semicustom Design of Zigzag Power Gating Circuits" (Shin and Kim). The cells are drawn on the library's zpg12 template, whose rows are 4.08 um tall on a site 0.46 um wide. Every row cell carries the rails VPWR and VGND along its top and bottom edge and the always-on tracks KAPWR and KAGND just inside them. A header-connected row has VDDV on VPWR and VSS on VGND, and a footer-connected row has VDD on VPWR and VSSV on VGND. KAPWR and KAGND stay on VDD and VSS in both row types. You place a gate in a header-connected row when its output is low in sleep and in a footer-connected row when it is high in sleep.
 
-## Requirements
+## Installation
 
-You need the `signoff` command on your PATH, together with Magic, netgen, KLayout, ngspice, xschem, Python 3 with pytest, and the sky130A kit under `$PDK_ROOT`. The netlists are exported with the kit's xschemrc.
+You build and test the library on a Debian machine of the team's chip image, which carries the EDA tools, the kit and the `signoff` command. Nothing in this repository downloads a tool or a kit.
+
+| what | how you get it | how you check it |
+|---|---|---|
+| `signoff` | the team's sign-off command, installed on the chip image with its manual; it is not in any public package registry | `signoff help` |
+| Magic, netgen, KLayout, ngspice, xschem | on the chip image, on PATH | `ngspice -v`, `klayout -v` |
+| OpenSTA (`sta`), Yosys, Icarus Verilog (`iverilog`) | on the chip image, on PATH; the tests read the Liberty files with `sta` and `yosys` and compile the Verilog models with `iverilog` | `sta -version`, `yosys -V`, `iverilog -V` |
+| the sky130A kit | on the chip image, in the folder that `PDK_ROOT` names | `ls $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
+| `make`, `patch` | Debian packages: `apt-get install make patch` | `make --version`, `patch --version` |
+| Python 3.11 with pytest and NumPy | `python3 -m pip install pytest numpy` | `python3 -m pytest --version` |
+
+Set `PDK_ROOT` to the folder that holds `sky130A`, for example with `export PDK_ROOT=/path/to/pdk` in your shell's start-up file. The netlists are exported with the kit's xschemrc, the characteriser and the benches load the kit's combined models, and signoff finds the kit's DRC and LVS set-up through the same variable. `.ci/run` installs the Debian and Python packages above itself and stops at once when a tool or the kit is missing.
 
 ## Building and testing
 
@@ -14,7 +25,18 @@ Run every command from the project's root.
 |---|---|
 | `make` | exports each cell's netlist from its xschem schematic into `cells/NAME/`, draws the layouts with Magic into `build/gds/`, copies the LEF to `lef/`, characterises the cells on the netlists that `signoff extract` writes, copies the Liberty files to `lib/` and writes the Verilog models |
 | `make test` | rebuilds every view into `build/`, runs the unit tests and runs the whole sign-off, `signoff run signoff/zpg.toml`, which compares the committed views with the rebuilt ones |
-| `make cell CELL=zpg_inv_1` | draws one cell and runs signoff's drawn and rebuilt checks, while you work on it |
+| `make cell CELL=zpg_inv_1` | exports, draws and judges one cell with the tap that signoff's DRC places beside it, in the drawn checks and the comparison of its LEF and netlist (`signoff/cell_config.py` writes its configuration into `build/cell/`); a good cell ends SIGNOFF PARTIAL, and an unknown name stops at once with the list of cells |
+
+`JOBS` sets how many cells and corners the characteriser runs at once, one ngspice process each (default: the number of cores, as in `make JOBS=2`).
+
+The times below come from CI on a fresh clone of 5cb7c88 with an empty HOME on 8 cores (`bash .ci/run`).
+
+| step | time |
+|---|---|
+| `make built`, every view rebuilt into build/ | 191 s |
+| `make unit`, the unit tests | 491 s (689 passed, 1 expected failure) |
+| `make signoff`, the whole sign-off | 189 s |
+| `make cell CELL=zpg_inv_1` on a fresh clone | 13 s |
 
 ## Sign-off
 
@@ -72,9 +94,12 @@ A switch array is an end cell, four slices and a mirrored end cell (zpg_hdr_slic
 |---|---|
 | cells/ | one folder for each cell with its schematic, exported netlist, layout script and Verilog model |
 | layout/ | template constants, layout primitives and the Magic driver |
+| char/ | the characteriser, the Liberty and Verilog writers and the kit comparison |
+| benches/ | ngspice benches and their post scripts, which signoff runs |
 | lef/ | LEF of each cell and of the zpg12 site |
-| lib/ | Liberty files, once the characteriser writes them |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| lib/ | Liberty files written by the characteriser |
+| reports/ | short generated reports, each naming the run that made it |
+| signoff/ | sign-off configuration, locked limits, the pending list and the one-cell configuration writer of `make cell` |
 | tests/ | unit tests, own test cases, fixtures and fault patches |
 | doc/ | datasheets and the design review table |
 | build/ | everything that `make` generates, which is not committed |
