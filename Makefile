@@ -11,10 +11,12 @@ export PYTHONPATH := $(CURDIR)
 CORNERS := tt ss
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layout lef extract char lib built dff cell signoff test unit clean
+BLOCK ?= ci
 
-# Refresh the committed views from their sources
-all: netlists lef lib
+.PHONY: all netlists layout lef extract char lib built dff cell block block-report signoff test unit clean
+
+# Refresh the committed views from their sources, then build the default block
+all: netlists lef lib block
 
 netlists:
 	$(PYTHON) cells/switch_schematics.py
@@ -63,15 +65,25 @@ cell:
 	$(PYTHON) signoff/cell_config.py $(CELL) $(BUILD)/cell/$(CELL).toml
 	signoff run $(BUILD)/cell/$(CELL).toml --only drc,abutment,lvs,pex,lef,original,rebuilt -v
 
+# Place and route a block of flow/blocks/ on the cells drawn into build/
+block:
+	test -f $(BUILD)/gds/zpg_inv_1.gds || $(MAKE) --no-print-directory layout
+	$(PYTHON) -m flow.block flow/blocks/$(BLOCK).toml --out $(BUILD)/block/$(BLOCK)
+
+# Write reports/block.md from the last block run
+block-report:
+	$(PYTHON) -m flow.report $(BUILD)/block/$(BLOCK) --config flow/blocks/$(BLOCK).toml --out reports/block.md
+
 signoff:
 	set -o pipefail; signoff run signoff/zpg.toml | tee $(BUILD)/signoff.txt
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-# Build first, because the reference tests simulate the extracted netlists
+# Build first, because the reference tests simulate the extracted netlists and
+# the flow's tests read the CI block
 test:
-	@for step in built unit signoff; do \
+	@for step in built block unit signoff; do \
 	  begin=$$SECONDS; \
 	  $(MAKE) --no-print-directory $$step || exit 1; \
 	  echo "--- make $$step: $$((SECONDS - begin)) s"; \

@@ -33,9 +33,10 @@ its order.
        Template).
      - ``tests/test_template.py`` holds the rail and track numbers against
        the kit's met1 spacing, via1 landing and mcon enclosure rules, and a
-       geometry just past each limit must fail. The routed block's DRC and
-       LVS with different nets on facing rails will close the finding when
-       the block flow exists.
+       geometry just past each limit must fail. The routed item of the whole
+       sign-off run passes DRC (Magic and KLayout) and LVS on the CI block,
+       whose rows ``HFHF FFFH`` put VDDV against VDD and VSSV against VSS
+       on facing rails, and the power network's vias land on those rails.
    * - 2
      - high
      - A clock that is high when SLEEP falls reaches the flip-flops as a
@@ -86,8 +87,9 @@ its order.
        part.
      - ``char/`` runs one ngspice process for each cell and corner, and CI
        prints the characterisation time of each cell and corner and the time
-       of each CI step. The flip-flop's 3 by 3 setup and hold grid and the CI
-       block come with their parts.
+       of each CI step. The flip-flop's setup and hold use a 3 by 3 grid. The
+       CI block's pattern ``HFHF FFFH`` holds a 1:1 part and a 3:1 part, and
+       ``make block`` prints each step's time.
    * - 6
      - medium
      - Yosys's dfflibmap rejects a flip-flop that has an extra pin such as
@@ -104,9 +106,11 @@ its order.
        pins of another flip-flop.
      - A second power pass runs after detailed placement and before global
        routing, drawn as special wiring that the router sees.
-     - Comes with the block flow, with a test that every flip-flop supply
-       pin has one stub and that no stub crosses another cell's met2. Not
-       covered yet.
+     - ``flow/power.py`` draws the stubs after detailed placement, and
+       ``flow/checks.py`` fails the block unless every flip-flop supply pin
+       has exactly one stub and no stub comes within met2 spacing of another
+       cell's met2; ``tests/test_flow_checks.py`` holds both checks to cases
+       just past their limits.
    * - 8
      - medium
      - The search score rewards a high D, which release 1 can only provide

@@ -1,0 +1,9 @@
+VERSION 5.7 ;
+MACRO nokit_open
+  CLASS CORE ;
+  SIZE 0.460 BY 4.080 ;
+MACRO nokit_cell
+  CLASS CORE ;
+  SIZE 0.460 BY 4.080 ;
+END nokit_cell
+END LIBRARY

@@ -1,0 +1,2 @@
+// Bytes that are not text
+ÿþ

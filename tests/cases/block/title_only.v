@@ -1,0 +1,1 @@
+// Title line alone

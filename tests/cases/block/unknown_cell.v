@@ -1,0 +1,9 @@
+// Cell outside the library
+
+module unknown_cell (a, y);
+  input a;
+  output y;
+  wire n1;
+  zpg_inv_1 u1 (.A(a), .Y(n1));
+  nokit_inv_1 u2 (.A(n1), .Y(y));
+endmodule

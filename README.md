@@ -23,8 +23,8 @@ Run every command from the project's root.
 
 | command | what it does |
 |---|---|
-| `make` | exports each cell's netlist from its xschem schematic into `cells/NAME/`, draws the layouts with Magic into `build/gds/`, copies the LEF to `lef/`, characterises the cells on the netlists that `signoff extract` writes, copies the Liberty files to `lib/` and writes the Verilog models |
-| `make test` | rebuilds every view into `build/`, runs the unit tests and runs the whole sign-off, `signoff run signoff/zpg.toml`, which compares the committed views with the rebuilt ones |
+| `make` | exports each cell's netlist from its xschem schematic into `cells/NAME/`, draws the layouts with Magic into `build/gds/`, copies the LEF to `lef/`, characterises the cells on the netlists that `signoff extract` writes, copies the Liberty files to `lib/`, writes the Verilog models and places and routes the CI block into `build/block/ci/` |
+| `make test` | rebuilds every view into `build/`, places and routes the CI block, runs the unit tests and runs the whole sign-off, `signoff run signoff/zpg.toml`, which compares the committed views with the rebuilt ones |
 | `make cell CELL=zpg_inv_1` | exports, draws and judges one cell with the tap that signoff's DRC places beside it, in the drawn checks and the comparison of its LEF and netlist (`signoff/cell_config.py` writes its configuration into `build/cell/`); a good cell ends SIGNOFF PARTIAL, and an unknown name stops at once with the list of cells |
 
 `JOBS` sets how many cells and corners the characteriser runs at once, one ngspice process each (default: the number of cores, as in `make JOBS=2`).
@@ -49,7 +49,7 @@ The `signoff` command judges the library against `signoff/zpg.toml`, which inclu
 | SIGNOFF PARTIAL | `--only` left checks out, as `make cell` does. |
 | SIGNOFF FAIL | An item failed that is not on the pending list. |
 
-A whole run cannot end SIGNOFF PASS yet, because most cells, the benches and the routed block are still to be built.
+A whole run cannot end SIGNOFF PASS yet, because most cells and the block-level benches are still to be built; `signoff/pending` lists them.
 
 ## Clock protocol
 
@@ -72,6 +72,35 @@ Hold CLK low at every zpg flip-flop from before SLEEP rises until wake-up has co
 | leakage | supply power in each static input state |
 
 The characteriser tightens ngspice's time-step control beyond the `[spice]` options (reltol=1e-5, trtol=0.3), because a 10 ps output edge needs sub-picosecond steps for its 20 to 80% time. The Verilog models in `cells/NAME/NAME.v` are written by `char/verilog.py` and take their delays from the tt Liberty file at 50 ps input slew and a load of four of the cell's own inputs. `reports/kit_comparison.md` sets zpg_inv_1 and zpg_dff_d0q0_1 beside the kit's sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__dfxtp_1. Its ratios come from one ngspice run a corner in which both cells of a pair share the same input ramp and load, and it gives each library's Liberty figures beside them, because the kit's Liberty and the installed models disagree. You write it again with `PYTHONPATH=. python3 -m char.kit_comparison` after `signoff extract signoff/zpg.toml` has extracted the four cells.
+
+## Block flow
+
+`flow/` places and routes a block of the library's cells in header-connected (H) and footer-connected (F) rows with the library's own power network. You describe a block in `flow/blocks/NAME.toml` and build it with `make block BLOCK=NAME` (default `ci`), which runs `python3 -m flow.block flow/blocks/NAME.toml --out build/block/NAME` and writes `block.odb`, `block.def`, `block.v` and `block.gds` there. `make block-report` writes `reports/block.md` from the last run.
+
+| key | meaning |
+|---|---|
+| netlist, top | a gate-level Verilog netlist of the library's cells and its module |
+| pattern | row types from the bottom row up, H and F, with spaces between groups, such as `HFHF FFFH` |
+| utilisation | the target share of each row type's area outside the fixed columns |
+| density | the target density of global placement |
+| maximum_width_um | the widest core the flow may make |
+| [sleep] | the level of every primary input in sleep, as the power controller outside the block drives it |
+
+The flow runs these steps, and each prints its progress and time.
+
+| step | what it does |
+|---|---|
+| sleep levels | zero-delay simulation of the netlist in sleep; a gate whose output is low goes to an H row, one whose output is high to an F row; each flip-flop goes to the type whose rows it leaves the less full |
+| rows | the core width in sites at which each type's cells fit their rows at the target utilisation, after the fixed columns |
+| floorplan | rows on site zpg12, flipped in turn; power columns of eight sites with a zpg_tap_1 at most 24 um apart; a switch column with a zpg_hdr_4 in every H row and a zpg_ftr_4 in every F row, locked |
+| first power pass | met1 lines over every rail and track with the row's nets; in A columns stacks onto VDD and VSS rails and the taps' KAPWR and KAGND landings, in B columns stacks onto VDDV and VSSV rails; met3 bars over the arrays' met2 source strips; met4 straps over the columns and met5 straps across, with vias only where a strap meets its own net |
+| placement | global and detailed placement with a fence of all H rows and one of all F rows |
+| second power pass | a met2 stub from each flip-flop's VDDV and VSSV pin to the nearest rail of that net that it can reach without nearing another cell's met2; a flip-flop with no such stub moves to the nearest free place in rows of its type where it has both |
+| routing | global and detailed routing on met1 to met4, then zpg_fill_1 in every gap |
+| GDS | KLayout reads the DEF over the LEF views and puts each cell's drawn GDS in place |
+| checks | every cell in a row of its type, no via on metal of another net, each supply net's wiring in one piece, and exactly one stub on each flip-flop supply pin with no other cell's met2 within spacing |
+
+The power network is the flow's own (`flow/power.py`), because OpenROAD's pdngen draws followpins centred on the row edges, which would join two abutting rows with different nets, and it draws nothing for KAPWR and KAGND. The flow's placement uses one fence for each row type, because detailed placement cannot legalise cells in overlapping regions. The whole sign-off judges the CI block in its routed item (DRC in Magic and KLayout, and LVS with every transistor's body).
 
 ## Cells
 
@@ -96,6 +125,7 @@ A switch array is an end cell, four slices and a mirrored end cell (zpg_hdr_slic
 | layout/ | template constants, layout primitives and the Magic driver |
 | char/ | the characteriser, the Liberty and Verilog writers and the kit comparison |
 | benches/ | ngspice benches and their post scripts, which signoff runs |
+| flow/ | the block flow: sleep levels, rows, floorplan, power network, OpenROAD run, GDS merge, own checks, and the block configurations in flow/blocks/ |
 | lef/ | LEF of each cell and of the zpg12 site |
 | lib/ | Liberty files written by the characteriser |
 | reports/ | short generated reports, each naming the run that made it |
