@@ -24,7 +24,7 @@ A slice is one unit of current switch that abuts into larger switches. Each slic
 | VPB | inout | n-well | the body of the fingers |
 | VNB | inout | p-well | no device |
 
-The true supply enters on the met2 straps over the source columns as well as on the KAPWR track, because a 0.14 um track cannot carry a row's switch current (Wakerail architecture, section Template). The block's power network draws its met2 straps over these columns (Wakerail architecture, section Row types and the power network). The two SLEEP shapes are joined inside the cell by the poly gate bar, so you may reach either one. The array has no well tie, so you place a zpg_tap_1 at most 15 um from it along each well, as for every row cell (Wakerail architecture, section Wells). The tap holds the n-well on KAPWR.
+The true supply enters on the met2 straps over the source columns as well as on the KAPWR track, because a 0.14 um track cannot carry a row's switch current (Wakerail architecture, section Template). The block flow lands a via2 on every source strap under a met3 bar at y 0.85 to 1.55 um, below the drain jumpers of an unflipped row, and joins the bar to met4 straps of the true net (`flow/power.py`). The two SLEEP shapes are joined inside the cell by the poly gate bar, so you may reach either one. The array has no well tie, so you place a zpg_tap_1 at most 15 um from it along each well, as for every row cell (Wakerail architecture, section Wells). The tap holds the n-well on KAPWR.
 
 ## Row type
 
