@@ -1,6 +1,6 @@
 # Wakerail library build
 
-CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1 zpg_hdr_4 zpg_ftr_4 zpg_dff_d0q0_1
+CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1 zpg_hdr_4 zpg_ftr_4 zpg_dff_d0q0_1 zpg_buf_1 zpg_buf_4 zpg_bufao_1 zpg_bufao_4 zpg_conb_1 zpg_nand2_1 zpg_nor2_1
 # Kit counterparts that reports/kit_comparison.md and its tests simulate
 KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1
 PYTHON ?= python3
@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 
 BLOCK ?= ci
 
-.PHONY: all netlists layout lef extract char lib built dff cell block block-report signoff test unit clean
+.PHONY: all netlists layout lef extract char lib built dff buffer cell block block-report signoff test unit clean
 
 # Refresh the committed views from their sources, then build the default block
 all: netlists lef lib block
@@ -53,6 +53,11 @@ dff:
 	$(PYTHON) cells/zpg_dff_d0q0_1/schematic.py
 	bash cells/export_netlists.sh
 	$(PYTHON) -m layout.build zpg_dff_d0q0_1
+
+# Remake zpg_buf_1's views alone, for the buffer fault's build
+buffer:
+	bash cells/export_netlists.sh cells zpg_buf_1
+	$(PYTHON) -m layout.build zpg_buf_1
 
 # Draw one cell and judge it alone, with the tap that its DRC places beside it
 cell:

@@ -36,23 +36,26 @@ class RetentionError(Exception):
     """The waveforms cannot be judged."""
 
 
-def read_waveforms(path):
-    """Columns of one wrdata file as a dict of lists; any line that does not parse fails."""
+def read_waveforms(path, names=COLUMNS):
+    """Columns of one wrdata file as a dict of lists; any line that does not parse fails.
+
+    The header must name exactly `names`, in order, with time first.
+    """
     if not path.is_file():
         raise RetentionError(f"{path}: missing (the deck did not write it)")
     lines = path.read_text().splitlines()
     if not lines:
         raise RetentionError(f"{path}: empty")
     header = lines[0].split()
-    if header != COLUMNS:
+    if header != list(names):
         raise RetentionError(f"{path}:1: header {' '.join(header)!r}, expected "
-                             f"{' '.join(COLUMNS)!r}")
-    columns = {name: [] for name in COLUMNS}
+                             f"{' '.join(names)!r}")
+    columns = {name: [] for name in names}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(COLUMNS):
+        if len(fields) != len(names):
             raise RetentionError(f"{path}:{number}: {len(fields)} fields, expected "
-                                 f"{len(COLUMNS)}: {line!r}")
+                                 f"{len(names)}: {line!r}")
         try:
             values = [float(field) for field in fields]
         except ValueError:
@@ -61,7 +64,7 @@ def read_waveforms(path):
             raise RetentionError(f"{path}:{number}: a value is not finite in {line!r}")
         if columns["time"] and values[0] < columns["time"][-1]:
             raise RetentionError(f"{path}:{number}: time goes back to {values[0]:g}")
-        for name, value in zip(COLUMNS, values):
+        for name, value in zip(names, values):
             columns[name].append(value)
     if len(columns["time"]) < 2:
         raise RetentionError(f"{path}: fewer than two samples")
@@ -130,14 +133,27 @@ def sleep_events(waveforms, vdd, path):
 
 
 def judge_run(waveforms, vdd, stored, path):
+    """Each judged net of a flip-flop run that stores `stored`, as judge_nets gives it.
+
+    Every net is expected at its sleep level before sleep too, except SLEEP itself and Q.
+    """
+    awake = dict(sleep_levels(stored), sleep=0, q=stored)
+    levels = {name: (awake[name], level) for name, level in sleep_levels(stored).items()}
+    return judge_nets(waveforms, vdd, levels, path, NAMES)
+
+
+def judge_nets(waveforms, vdd, levels, path, names=None):
     """Each judged net's sleep rail, worst deviation in sleep, levels before and after, and
     the reasons it counts as lost (none if kept).
 
-    A net is lost if, in the sleep window (from SETTLE after SLEEP is high until SLEEP
-    starts to fall), it leaves BAND of VDD of its sleep rail; if, BEFORE ahead of SLEEP's
-    rise, it is not at its level for the stored value; or if, at the last sample (at least
-    WAKE_SETTLE after SLEEP falls), it is not back at that level.
+    `levels` maps each judged column to its (awake, asleep) levels, 0 or 1, and `names`
+    maps a column to the name that is printed for it. A net is lost if, in the sleep
+    window (from SETTLE after SLEEP is high until SLEEP starts to fall), it leaves BAND of
+    VDD of its sleep rail; if, BEFORE ahead of SLEEP's rise, it is not at its awake level;
+    or if, at the last sample (at least WAKE_SETTLE after SLEEP falls), it is not back at
+    that level.
     """
+    names = names or {}
     begins, high, ends = sleep_events(waveforms, vdd, path)
     time = waveforms["time"]
     window = [index for index, moment in enumerate(time) if high + SETTLE <= moment < ends]
@@ -156,12 +172,10 @@ def judge_run(waveforms, vdd, stored, path):
             f"{waveforms['vddv'][last]:.4f} V, VSSV {waveforms['vssv'][last]:.4f} V), so the "
             f"bench did not reach its worst case")
 
-    # Expect the sleep levels before sleep too, except SLEEP itself and Q
-    expected = dict(sleep_levels(stored), sleep=0, q=stored)
-
     # Judge each net
+    expected = {name: awake for name, (awake, _) in levels.items()}
     nets = []
-    for name, level in sleep_levels(stored).items():
+    for name, (_, level) in levels.items():
         rail = level * vdd
         values = waveforms[name]
         worst_index = max(window, key=lambda index: abs(values[index] - rail))
@@ -177,7 +191,7 @@ def judge_run(waveforms, vdd, stored, path):
                            f"{expected[name] * vdd:.3f} V")
         elif abs(after - expected[name] * vdd) > BAND * vdd:
             reasons.append(f"came back at {after:.3f} V, was {before:.3f} V")
-        nets.append({"net": NAMES.get(name, name), "rail": rail, "deviation": deviation,
+        nets.append({"net": names.get(name, name), "rail": rail, "deviation": deviation,
                      "at": time[worst_index], "before": before, "after": after,
                      "reasons": reasons})
     return nets
@@ -229,15 +243,27 @@ def report(runs, folder, vdd):
         count = sum(1 for net in nets if net["reasons"])
         lost[name] = count
         lines.append(f"{name}: stores {stored}, {count} of {len(nets)} nets lost")
-        for net in nets:
-            verdict = "; ".join(net["reasons"]) if net["reasons"] else "kept"
-            lines.append(f"  {net['net']:<6} rail {net['rail']:.3f} V  "
-                         f"worst {net['deviation']:.4f} V  before {net['before']:.3f} V  "
-                         f"after {net['after']:.3f} V  {verdict}")
-    run, net = worst_net(judged)
-    lines.append(f"worst net: {net['net']} in {run}, {net['deviation']:.4f} V from its rail "
-                 f"at {net['at'] * 1e6:.4f} us (band {BAND * vdd:.3f} V)")
+        lines.extend(net_lines(nets))
+    lines.append(worst_line(worst_net(judged), vdd))
     return lines, lost
+
+
+def net_lines(nets, width=6):
+    """One detail line for each judged net, its name padded to width."""
+    lines = []
+    for net in nets:
+        verdict = "; ".join(net["reasons"]) if net["reasons"] else "kept"
+        lines.append(f"  {net['net']:<{width}} rail {net['rail']:.3f} V  "
+                     f"worst {net['deviation']:.4f} V  before {net['before']:.3f} V  "
+                     f"after {net['after']:.3f} V  {verdict}")
+    return lines
+
+
+def worst_line(worst, vdd):
+    """The line that names the worst net of all runs."""
+    run, net = worst
+    return (f"worst net: {net['net']} in {run}, {net['deviation']:.4f} V from its rail "
+            f"at {net['at'] * 1e6:.4f} us (band {BAND * vdd:.3f} V)")
 
 
 def main(arguments):

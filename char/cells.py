@@ -116,6 +116,61 @@ CELLS = {
         pin_supplies={"D": ("KAPWR", "VSSV"), "CLK": ("KAPWR", "VSSV"),
                       "SLEEP": ("VDDV", "KAGND"), "Q": ("VDDV", "KAGND")},
     ),
+    "zpg_buf_1": Cell(
+        name="zpg_buf_1",
+        inputs=("A",),
+        outputs=(Output("X", "(A)", "A", lambda state: state["A"]),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_buf",
+        # Hold the inner node from both true rails, so one layout serves both row types
+        pin_supplies={"A": ("KAPWR", "KAGND")},
+    ),
+    "zpg_buf_4": Cell(
+        name="zpg_buf_4",
+        inputs=("A",),
+        outputs=(Output("X", "(A)", "A", lambda state: state["A"]),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_buf",
+        pin_supplies={"A": ("KAPWR", "KAGND")},
+    ),
+    "zpg_bufao_1": Cell(
+        name="zpg_bufao_1",
+        inputs=("A",),
+        outputs=(Output("X", "(A)", "A", lambda state: state["A"]),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_bufao",
+        input_supplies=("KAPWR", "KAGND"),
+    ),
+    "zpg_bufao_4": Cell(
+        name="zpg_bufao_4",
+        inputs=("A",),
+        outputs=(Output("X", "(A)", "A", lambda state: state["A"]),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_bufao",
+        input_supplies=("KAPWR", "KAGND"),
+    ),
+    "zpg_conb_1": Cell(
+        name="zpg_conb_1",
+        outputs=(Output("HI", "1", "1'b1", lambda state: True),
+                 Output("LO", "0", "1'b0", lambda state: False)),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_conb",
+        input_supplies=("KAPWR", "KAGND"),
+    ),
+    "zpg_nand2_1": Cell(
+        name="zpg_nand2_1",
+        inputs=("A", "B"),
+        outputs=(Output("Y", "(!(A&B))", "~(A & B)", lambda state: not (state["A"] and state["B"])),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_nand2",
+    ),
+    "zpg_nor2_1": Cell(
+        name="zpg_nor2_1",
+        inputs=("A", "B"),
+        outputs=(Output("Y", "(!(A|B))", "~(A | B)", lambda state: not (state["A"] or state["B"])),),
+        pg_pins=("VPWR", "VGND", "KAPWR", "KAGND", "VPB", "VNB"),
+        footprint="zpg_nor2",
+    ),
 }
 
 
@@ -145,6 +200,11 @@ def arcs(cell):
                 sense = "positive_unate" if high else "negative_unate"
                 result.append(Arc(pin, output.name, tuple(sorted(side.items())), sense))
     return result
+
+
+def reaches(cell, pin, output):
+    """Whether an input moves an output in some side state."""
+    return any(arc.pin == pin and arc.output == output for arc in arcs(cell))
 
 
 def sense_of(cell, pin, output):

@@ -21,6 +21,11 @@ FIRST_EDGE_NS = 0.2
 SETTLE_NS = 12.0
 MAX_STEP_NS = 0.1
 
+# Smallest tie cell leakage taken as real, 0.1 pW. No device of zpg_conb_1 has a
+# voltage across it, so its supply current is rounding in the operating point,
+# up to about 5e-17 A either way; a value inside the bound is written as zero
+TIE_RESOLUTION_NW = 1e-4
+
 # Tighten time-step control beyond the sign-off options, because a 10 ps output
 # edge needs sub-picosecond points for its 20 to 80% time
 ACCURACY_OPTIONS = "reltol=1e-5 trtol=0.3"
@@ -92,6 +97,24 @@ def edge_times(slews):
     return rise, fall, fall + window, window
 
 
+def static_lines(cell, ports, statics):
+    """One instance with its own supply for each static input state."""
+    lines = []
+    for k, state in enumerate(statics):
+        nodes = []
+        for port in ports:
+            if port in state:
+                nodes.append(f"sup_s{k}" if state[port] else "0")
+            elif port in [output.name for output in cell.outputs]:
+                nodes.append(f"open_s{k}_{port}")
+            elif port in library.POWER_PINS:
+                nodes.append(f"sup_s{k}")
+            else:
+                nodes.append("0")
+        lines += [f"Xs{k} {' '.join(nodes)} {cell.name}", f"Vsup_s{k} sup_s{k} 0 {{vdd}}"]
+    return lines
+
+
 def deck(cell, corner, netlist, ports, options, models, points, slews):
     """One deck with an instance per arc and (slew, load) point, and one per static input state."""
     arcs = library.arcs(cell)
@@ -120,18 +143,7 @@ def deck(cell, corner, netlist, ports, options, models, points, slews):
 
     # Static instances for leakage
     statics = list(library.states(cell.inputs))
-    for k, state in enumerate(statics):
-        nodes = []
-        for port in ports:
-            if port in state:
-                nodes.append(f"sup_s{k}" if state[port] else "0")
-            elif port in [output.name for output in cell.outputs]:
-                nodes.append(f"open_s{k}_{port}")
-            elif port in library.POWER_PINS:
-                nodes.append(f"sup_s{k}")
-            else:
-                nodes.append("0")
-        lines += [f"Xs{k} {' '.join(nodes)} {cell.name}", f"Vsup_s{k} sup_s{k} 0 {{vdd}}"]
+    lines += static_lines(cell, ports, statics)
 
     saved = " ".join([f"v(in_{n}) v(out_{n}) i(vsup_{n}) i(vin_{n})" for n in range(len(instances))])
     lines += [".control",
@@ -144,6 +156,42 @@ def deck(cell, corner, netlist, ports, options, models, points, slews):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n", instances, statics
+
+
+def tie_deck(cell, corner, netlist, ports, options, models):
+    """Operating point of a cell without inputs, in its one state."""
+    statics = list(library.states(cell.inputs))
+    lines = [f"* {cell.name} leakage at {corner.name}",
+             f".lib \"{models}\" {corner.process}",
+             f".include \"{netlist}\"",
+             f".options {options}",
+             f".options {ACCURACY_OPTIONS}",
+             f".temp {corner.temp}",
+             f".param vdd={corner.vdd}"]
+    lines += static_lines(cell, ports, statics)
+    lines += [".control", "set filetype=binary", "op", "write op.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", statics
+
+
+def tie_leakage(leak, cell_name):
+    """A tie cell's leakage with rounding noise taken as zero; fail on a real negative value."""
+    if len(leak) != 1:
+        raise ValueError(f"{cell_name}: a tie cell has one state, got {len(leak)}")
+    (state, value), = leak.items()
+    if abs(value) < TIE_RESOLUTION_NW:
+        return {state: 0.0}
+    if value < 0:
+        raise ValueError(f"{cell_name}: the supplies take back {-value:.4g} nW; the deck is wrong")
+    return {state: value}
+
+
+def characterise_tie(cell, corner, netlist, ports, options, models, folder):
+    """Leakage of a tie cell in its one state; it has no arcs and no input pins."""
+    if cell.inputs or not cell.outputs:
+        raise ValueError(f"{cell.name}: a tie cell has outputs and no inputs")
+    text, statics = tie_deck(cell, corner, netlist, ports, options, models)
+    op = ngspice.run(text, folder, raws=("op.raw",))["op.raw"]
+    return {}, tie_leakage(leakage(op, statics, corner.vdd), cell.name), {}
 
 
 def leakage(op, statics, vdd):
@@ -248,6 +296,10 @@ def characterise(cell, corner, netlist, ports, options, models, folder):
     that whole row or column of the table.
     """
     folder = Path(folder)
+
+    # Measure a tie cell's leakage alone, because it has no arcs
+    if not cell.inputs:
+        return characterise_tie(cell, corner, netlist, ports, options, models, folder / "tie")
     slews, loads = list(BASE_SLEWS), list(BASE_LOADS)
     points = [(slew, load) for slew in slews for load in loads] + probe_points(slews, loads)
     figures, leak = simulate(cell, corner, netlist, ports, options, models, points,

@@ -80,19 +80,24 @@ def cell_text(cell, area, result, vdd):
 
     # Inputs
     if result:
-        tables, _, capacitance = result
+        tables, leak, capacitance = result
+        if not cell.inputs and len(leak) != 1:
+            raise ValueError(f"{cell.name}: a cell without inputs needs the leakage of its one "
+                             f"state, got {len(leak)}")
         for pin in cell.inputs:
             lines += input_pin(cell, pin, capacitance[pin])
 
-        # Outputs
+        # Outputs; a tie cell's have no arcs and so no table to bound their load
         for output in cell.outputs:
             arcs = [(pin, tables[(pin, output.name)]) for pin in cell.inputs
                     if (pin, output.name) in tables]
-            loads = arcs[0][1].loads
+            if cell.inputs and not arcs:
+                raise ValueError(f"{cell.name}: output {output.name} has no arcs")
             lines += [f"    pin (\"{output.name}\") {{", "      direction : \"output\";",
-                      f"      function : \"{output.liberty}\";",
-                      f"      max_capacitance : {number(max(loads))};",
-                      f"      related_power_pin : \"{power}\";",
+                      f"      function : \"{output.liberty}\";"]
+            if arcs:
+                lines.append(f"      max_capacitance : {number(max(arcs[0][1].loads))};")
+            lines += [f"      related_power_pin : \"{power}\";",
                       f"      related_ground_pin : \"{ground}\";",
                       f"      power_down_function : \"(!{power} + {ground})\";"]
             for pin, arc in arcs:
@@ -116,7 +121,10 @@ def cell_head(cell, area, leak, vdd):
         lines.append(f"    {key} : {value};")
     if leak:
         lines.append(f"    cell_leakage_power : {number(sum(leak.values()) / len(leak))};")
+        # Name each state; a cell without inputs has one, and cell_leakage_power is all of it
         for condition, value in leak.items():
+            if not condition:
+                continue
             lines += ["    leakage_power () {", f"      value : {number(value)};",
                       f"      when : \"{condition}\";", "    }"]
     for name in cell.pg_pins:

@@ -169,8 +169,12 @@ that part is built.
        true supplies, keep repair_design off both nets, and fail when a cell
        on VPWR or VGND drives a switch gate. One way is to bring
        zpg_bufao_1 into release 1 as the only buffer allowed on them.
-     - Not built yet. Listed in ``signoff/pending`` under key
-       wakerail:review:sleep_buffers.
+     - Built. The block flow puts a zpg_bufao_4 on each of SLEEP and
+       SLEEP_B, keeps both nets from repair with ``set_dont_touch``, and
+       fails a netlist in which any cell other than zpg_bufao_1 or
+       zpg_bufao_4 drives a net that reaches a switch gate or a SLEEP pin
+       (``flow/sleeptree.py``, ``tests/test_flow_sleeptree.py``); its own
+       check repeats the rule on the routed block.
    * - wake-up time of zero
      - The ZPG rails droop less in sleep than the 5% band (90 mV at tt), so
        the timing ends as it starts and zpg_ns reads zero. The ratio then
@@ -212,8 +216,12 @@ that part is built.
      - The inner node of zpg_buf_1 must be held from a true rail in either
        row type, and the retention benches must count it. One way is to
        supply the first stage from both KAPWR and KAGND.
-     - Not built yet. Listed in ``signoff/pending`` under key
-       wakerail:review:buffer_inner_node.
+     - Built. zpg_buf_1 and zpg_buf_4 take KAPWR and KAGND in their first
+       stage, and ``benches/retention_gates.sp`` counts the inner node xb
+       of each in a header-connected and a footer-connected row at tt and
+       ss (spec:retention_gates). The fault
+       ``tests/faults/buffer_inner_on_virtual_rail.patch`` moves the first
+       stage onto VPWR and VGND and must fail that row.
 
 Findings of the later reviews
 -----------------------------

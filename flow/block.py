@@ -9,14 +9,13 @@ import time
 import tomllib
 from pathlib import Path
 
-from flow import checks, floorplan, gds, netlist, power, rows, sleep
+from flow import checks, floorplan, gds, netlist, power, rows, sleep, sleeptree
 from flow.lef import DBU, LefError, read_library
 
 ROOT = Path(__file__).resolve().parent.parent
 SITE_UM = floorplan.SITE / DBU
 ROW_UM = floorplan.ROW_HEIGHT / DBU
-CELL_LEFS = ["lef/zpg12_site.lef", "lef/zpg_inv_1.lef", "lef/zpg_tap_1.lef", "lef/zpg_fill_1.lef",
-             "lef/zpg_hdr_4.lef", "lef/zpg_ftr_4.lef", "lef/zpg_dff_d0q0_1.lef"]
+CELL_LEFS = ["lef/zpg12_site.lef"] + sorted(f"lef/{path.name}" for path in (ROOT / "lef").glob("zpg_*.lef"))
 LIBERTY = ["lib/zpg12_tt.lib"]
 TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 KEYS = {"netlist", "top", "pattern", "utilisation", "density", "maximum_width_um", "sleep"}
@@ -53,22 +52,30 @@ def cell_areas(macros):
     return {name: macro.width * macro.height / DBU / DBU for name, macro in macros.items()}
 
 
-def assign_flops(state, areas, kinds):
-    """A row type for each flip-flop, so that H and F rows fill alike.
+# Always-on buffers that the OpenROAD run puts on SLEEP and SLEEP_B
+ROOT_BUFFERS = ("sleep_root", "sleep_b_root")
+ROOT_MASTER = "zpg_bufao_4"
 
-    Each flip-flop, largest first and then by name, goes to the type whose
-    rows it leaves the less full.
+
+def assign_flops(state, areas, kinds, added=None):
+    """A row type for each cell of either type, so that H and F rows fill alike.
+
+    Each such cell, flip-flops and always-on cells and the `added` cells that
+    the OpenROAD run inserts (name to master), largest first and then by name,
+    goes to the type whose rows it leaves the less full.
     """
+    added = added or {}
     load = {kind: 0.0 for kind in ("H", "F")}
     for name, kind in state.rows.items():
         if kind in load:
             load[kind] += areas[state.cells[name]]
     rows_of = {kind: kinds.count(kind) for kind in load}
     chosen = {}
-    either = sorted((name for name, kind in state.rows.items() if kind == "either"),
-                    key=lambda name: (-areas[state.cells[name]], name))
+    masters = {name: state.cells[name] for name, kind in state.rows.items() if kind == "either"}
+    masters.update(added)
+    either = sorted(masters, key=lambda name: (-areas[masters[name]], name))
     for name in either:
-        area = areas[state.cells[name]]
+        area = areas[masters[name]]
         kind = min(load, key=lambda kind: ((load[kind] + area) / rows_of[kind], kind))
         load[kind] += area
         chosen[name] = kind
@@ -119,17 +126,24 @@ def build(config_path, out):
     # Find each net's level in sleep and each gate's row type
     step = time.monotonic()
     circuit = netlist.read(ROOT / config["netlist"])
+    found = sleeptree.problems([(item.name, item.cell, item.pins) for item in circuit.instances],
+                               circuit.inputs)
+    if found:
+        raise BlockError(f"{config['netlist']}: a sleep pin is reached through a cell other "
+                         f"than an always-on buffer: {'; '.join(found)}")
     state = sleep.sleep_state(circuit, config["sleep"])
     macros = read_library([ROOT / path for path in CELL_LEFS])
     areas = cell_areas(macros)
     kinds = rows.pattern_rows(config["pattern"])
-    flops = assign_flops(state, areas, kinds)
+    roots = {name: ROOT_MASTER for name in ROOT_BUFFERS}
+    flops = assign_flops(state, areas, kinds, roots)
     groups = {name: kind for name, kind in state.rows.items() if kind in ("H", "F")}
     groups.update(flops)
-    typed = {kind: sum(areas[state.cells[name]] for name, group in groups.items() if group == kind)
+    masters = dict(state.cells, **roots)
+    typed = {kind: sum(areas[masters[name]] for name, group in groups.items() if group == kind)
              for kind in ("H", "F")}
     say(f"{len(groups)} cells: H {state.count('H')} gates, F {state.count('F')} gates, "
-        f"flip-flops {sum(1 for kind in flops.values() if kind == 'H')} in H rows and "
+        f"cells of either type {sum(1 for kind in flops.values() if kind == 'H')} in H rows and "
         f"{sum(1 for kind in flops.values() if kind == 'F')} in F rows")
 
     # Size the rows for the pattern

@@ -4,9 +4,9 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from flow import power
+from flow import power, sleeptree
 
-SUMMARY_KEYS = ("rows", "instances", "shapes", "vias", "via_shapes", "wirelength_um")
+SUMMARY_KEYS = ("rows", "instances", "ports", "shapes", "vias", "via_shapes", "wirelength_um")
 METALS = power.METALS
 SWITCH_ROWS = {"zpg_hdr_4": "H", "zpg_ftr_4": "F"}
 FLOP_PREFIX = "zpg_dff_"
@@ -262,8 +262,17 @@ def check_stubs(data, macros):
     return checked, failed
 
 
+# Sleep trees
+def check_sleep_trees(data):
+    """Every switch gate and flip-flop SLEEP pin reached from its port through always-on buffers alone."""
+    instances = [(item.name, item.master, item.nets) for item in instances_of(data)]
+    checked = sum(len(sleeptree.sleep_pins(master)) for _, master, _ in instances)
+    return checked, sleeptree.problems(instances, data["ports"])
+
+
 def run_all(data, macros, groups):
     outcome = Outcome()
+    outcome.record("sleep trees", *check_sleep_trees(data))
     outcome.record("rows", *check_rows(data, groups))
     outcome.record("vias", *check_vias(data, macros))
     outcome.record("pieces", *check_pieces(data))

@@ -84,6 +84,33 @@ def write_network(block, network, nets):
                                    f"({via.x}, {via.y})")
 
 
+# Always-on buffers that the flow puts between each sleep port and everything it drives
+SLEEP_ROOTS = {"SLEEP": "sleep_root", "SLEEP_B": "sleep_b_root"}
+SLEEP_ROOT_MASTER = "zpg_bufao_4"
+
+
+def tree_net(port):
+    return f"{port}_tree"
+
+
+def buffer_sleep(block):
+    """An always-on buffer on each sleep port, driving all that the port drove."""
+    db = block.getDb()
+    master = db.findMaster(SLEEP_ROOT_MASTER)
+    for port, name in SLEEP_ROOTS.items():
+        net = block.findNet(port)
+        if net is None or block.findBTerm(port) is None:
+            raise power.PowerError(f"the netlist has no input port {port}")
+        tree = odb.dbNet.create(block, tree_net(port))
+        loads = list(net.getITerms())
+        buffer = odb.dbInst.create(block, master, name)
+        for iterm in loads:
+            iterm.disconnect()
+            iterm.connect(tree)
+        buffer.findITerm("A").connect(net)
+        buffer.findITerm("X").connect(tree)
+
+
 def place_fixed(block, floorplan, nets):
     """Taps, fill and switch arrays of the fixed columns, locked in place."""
     db = block.getDb()
@@ -95,9 +122,9 @@ def place_fixed(block, floorplan, nets):
         inst.setPlacementStatus("LOCKED")
         if master in sleep:
             pin = sleep[master]
-            net = block.findNet(pin)
+            net = block.findNet(tree_net(pin))
             if net is None:
-                raise power.PowerError(f"the netlist has no net {pin} for the switch arrays")
+                raise power.PowerError(f"no net {tree_net(pin)} for the switch arrays")
             inst.findITerm(pin).connect(net)
 
 
@@ -244,6 +271,8 @@ def summary(block, floorplan):
                       "y0": row.y0, "x1": row.x1} for row in floorplan.rows],
             "instances": [{"name": item.name, "master": item.master, "x": item.x, "y": item.y,
                            "orient": item.orient, "nets": item.nets} for item in placed(block)],
+            "ports": sorted(bterm.getName() for bterm in block.getBTerms()
+                            if bterm.getIoType() == "INPUT"),
             "shapes": [], "vias": [], "via_shapes": {}, "wirelength_um": 0.0}
     for net in block.getNets():
         for swire in net.getSWires():
@@ -288,9 +317,14 @@ def main(path):
     tcl(design, "make_tracks")
     say(f"floorplan of {len(rows)} rows, {plan['width_sites']} sites wide")
 
-    # Lock the columns and arrays, then draw the first power pass
+    # Buffer the sleep ports, lock the columns and arrays, then draw the first power pass
+    buffer_sleep(block)
     nets = power_nets(block)
     place_fixed(block, floorplan, nets)
+
+    # Keep later repair off the sleep nets, once the arrays are on them
+    tcl(design, "set_dont_touch [get_nets {%s}]"
+        % " ".join(f"{port} {tree_net(port)}" for port in SLEEP_ROOTS))
     first = power.Network()
     first.add(power.row_lines(floorplan.rows))
     for kind, x in floorplan.columns:

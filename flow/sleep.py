@@ -13,6 +13,7 @@ CLOCK_LEVEL = False
 
 # Switch arrays sit in the rows of their own polarity
 SWITCH_ROWS = {"zpg_hdr_4": "H", "zpg_ftr_4": "F"}
+ALWAYS_ON = ("KAPWR", "KAGND")
 
 # Most names that a message lists
 SHOWN = 8
@@ -175,10 +176,15 @@ def row_type(instance, levels, path):
     cell = library.CELLS[instance.cell]
     if cell.flip_flop is not None or cell.physical:
         return "either"
+
     if cell.switch:
         if instance.cell not in SWITCH_ROWS:
             raise SleepError(f"{path}:{instance.line}: switch {instance.cell} has no row type")
         return SWITCH_ROWS[instance.cell]
+
+    # Cells whose outputs hang from the always-on rails keep their level in any row
+    if all(cell.supplies(output.name) == ALWAYS_ON for output in cell.outputs):
+        return "either"
     outputs = {levels[instance.pins[output.name]] for output in cell.outputs}
     if len(outputs) != 1:
         raise SleepError(f"{path}:{instance.line}: {instance.name} ({instance.cell}) has "

@@ -22,7 +22,11 @@ CHAIN_SLEEP = {"din0": False, "din1": False, "CLK": False, "SLEEP": True, "SLEEP
 # Cell areas from the LEF sizes, width times the 4.08 um row
 INVERTER_AREA = 1.38 * 4.08
 FLIP_FLOP_AREA = 9.66 * 4.08
-CELL_AREAS = {"zpg_inv_1": INVERTER_AREA, "zpg_dff_d0q0_1": FLIP_FLOP_AREA}
+THREE_SITES = 1.38 * 4.08
+SIX_SITES = 2.76 * 4.08
+CELL_AREAS = {"zpg_inv_1": INVERTER_AREA, "zpg_dff_d0q0_1": FLIP_FLOP_AREA,
+              "zpg_conb_1": THREE_SITES, "zpg_buf_1": THREE_SITES, "zpg_nand2_1": THREE_SITES,
+              "zpg_nor2_1": THREE_SITES, "zpg_buf_4": SIX_SITES, "zpg_bufao_1": THREE_SITES}
 
 # Inverters of the test block by their output level in sleep, counted by
 # hand from the file: a chain from a low source alternates high, low, ...,
@@ -42,10 +46,12 @@ def test_chain_reads():
     print(f"{netlist.module}: {netlist.cells()}")
     assert netlist.module == "zpg_chain"
     assert netlist.inputs == ("din0", "din1", "CLK", "SLEEP", "SLEEP_B")
-    assert netlist.outputs == ("dout0", "dout1", "dout2", "dout3", "q4")
-    assert netlist.cells() == {"zpg_inv_1": 38, "zpg_dff_d0q0_1": 7}
+    assert netlist.outputs == ("dout0", "dout1", "dout2", "dout3", "dout4", "q4")
+    assert netlist.cells() == {"zpg_inv_1": 38, "zpg_dff_d0q0_1": 7, "zpg_conb_1": 1,
+                               "zpg_buf_1": 1, "zpg_nand2_1": 1, "zpg_nor2_1": 1, "zpg_buf_4": 1,
+                               "zpg_bufao_1": 1}
     assert netlist.instance("u12").pins == {"A": "q6", "Y": "n11"}
-    assert netlist.instance("ff3").line == 45
+    assert netlist.instance("ff3").line == 46
 
 
 def test_chain_drivers_and_loads():
@@ -54,7 +60,8 @@ def test_chain_drivers_and_loads():
     assert netlist.drivers["CLK"] == (None, "CLK")
     assert netlist.loads["n18"] == (("u16", "A"), ("u18", "A"))
     assert netlist.loads["q4"] == (("u29", "A"), (None, "q4"))
-    assert [name for name, _ in netlist.loads["SLEEP"]] == [f"ff{i}" for i in (0, 2, 1, 3, 4, 5, 6)]
+    assert [name for name, _ in netlist.loads["SLEEP"]] == [f"ff{i}" for i in (0, 2, 1, 3, 4)] + ["s1"]
+    assert [name for name, _ in netlist.loads["sleep_late"]] == ["ff5", "ff6"]
     assert "SLEEP_B" not in netlist.loads
 
 
@@ -83,7 +90,7 @@ BAD_NETLISTS = [
     ("garbled_no_endmodule.v", 6, r"module garbled_no_endmodule has no endmodule"),
     ("garbled_no_direction.v", 3, r"port b has no input or output declaration"),
     ("garbled_two_modules.v", 9, r"text after endmodule \(line 7\)"),
-    ("unknown_cell.v", 8, r"unknown cell nokit_inv_1; the cells are: zpg_dff_d0q0_1"),
+    ("unknown_cell.v", 8, r"unknown cell nokit_inv_1; the cells are: .*zpg_dff_d0q0_1 .*zpg_inv_1"),
     ("unknown_pin.v", 6, r"zpg_inv_1 has no signal pin Z \(instance u1\); its pins are: A Y"),
     ("supply_pin.v", 6, r"zpg_inv_1 has no signal pin VPWR"),
     ("missing_pin.v", 6, r"ff0 \(zpg_dff_d0q0_1\) leaves pin SLEEP unconnected"),
@@ -146,8 +153,11 @@ def test_chain_row_types_match_the_hand_count():
     print(f"inverters: {header} header-connected, {footer} footer-connected")
     assert header == CHAIN_HEADER_INVERTERS
     assert footer == CHAIN_FOOTER_INVERTERS
-    assert state.count("either") == state.count("either", "zpg_dff_d0q0_1") == 7
-    assert state.count("H") + state.count("F") + state.count("either") == 45
+    assert state.count("either", "zpg_dff_d0q0_1") == 7
+    assert state.count("either") == 9
+    assert [state.rows[name] for name in ("tie0", "v1", "v2", "v3", "v4", "s1")] == [
+        "either", "H", "F", "H", "H", "either"]
+    assert state.count("H") + state.count("F") + state.count("either") == 51
 
 
 def test_chain_levels():
@@ -188,7 +198,7 @@ def test_high_data_input_moves_its_chain():
 
 
 def test_high_data_input_to_a_flip_flop_fails():
-    with pytest.raises(SleepError, match=r"zpg_chain\.v:21: flip-flop ff0 \(zpg_dff_d0q0_1\) "
+    with pytest.raises(SleepError, match=r"zpg_chain\.v:22: flip-flop ff0 \(zpg_dff_d0q0_1\) "
                                          r"has D net n4 high in sleep"):
         sleep.sleep_state(chain(), {**CHAIN_SLEEP, "din0": True})
 
@@ -467,24 +477,25 @@ def test_exact_reads_the_decimal():
 
 # The test block on the CI pattern
 def test_chain_sizes_on_the_ci_pattern():
-    # Areas: H 17 x 5.6304 = 95.7168 um2, F 21 x 5.6304 = 118.2384 um2 and
-    # either 7 x 39.4128 = 275.8896 um2. With a header array and two taps,
-    # 13.80 um, fixed in every row at utilisation 0.7: H needs 95.7168 /
-    # (0.7 x 3 x 4.08) = 11.171 um, F 118.2384 / (0.7 x 5 x 4.08) = 8.280 um
-    # and all 489.8448 / (0.7 x 8 x 4.08) = 21.439 um; 13.80 + 21.439 =
-    # 35.239 um is 76.61 sites, so 77 sites, 35.42 um.
+    # Areas: H 17 inverters, zpg_buf_1 and zpg_nor2_1 of 5.6304 um2 and zpg_buf_4 of
+    # 11.2608 um2 give 118.2384 um2; F 21 inverters and zpg_nand2_1 give 123.8688 um2;
+    # either, 7 flip-flops of 39.4128 um2 with zpg_conb_1 and zpg_bufao_1, 287.1504 um2.
+    # With 13.80 um fixed in every row at utilisation 0.7: H needs 118.2384 /
+    # (0.7 x 3 x 4.08) = 13.800 um, F 123.8688 / (0.7 x 5 x 4.08) = 8.674 um and all
+    # 529.2576 / (0.7 x 8 x 4.08) = 23.164 um; 13.80 + 23.164 = 36.964 um is 80.36
+    # sites, so 81 sites, 37.26 um.
     areas = rows.type_areas(chain_state(), CELL_AREAS)
     print(f"areas: {areas}")
-    assert areas["H"] == pytest.approx(95.7168)
-    assert areas["F"] == pytest.approx(118.2384)
-    assert areas["either"] == pytest.approx(275.8896)
+    assert areas["H"] == pytest.approx(118.2384)
+    assert areas["F"] == pytest.approx(123.8688)
+    assert areas["either"] == pytest.approx(287.1504)
     plan = rows.size(CI_PATTERN, areas, 0.7, 13.80, SITE, 200)
     print(f"plan: {plan}")
     assert plan.limit == "all"
-    assert plan.required == pytest.approx({"H": 11.1714, "F": 8.28, "all": 21.4393}, abs=1e-4)
-    assert plan.sites == 77
-    assert plan.width == pytest.approx(35.42)
-    assert plan.utilisation["all"] == pytest.approx(489.8448 / (8 * 4.08 * 21.62))
+    assert plan.required == pytest.approx({"H": 13.8, "F": 8.6742, "all": 23.1643}, abs=1e-4)
+    assert plan.sites == 81
+    assert plan.width == pytest.approx(37.26)
+    assert plan.utilisation["all"] == pytest.approx(529.2576 / (8 * 4.08 * 23.46))
     assert one_site_short(plan, areas, 0.7)
 
 

@@ -1,17 +1,18 @@
 // ZPG chain test block
 
-module zpg_chain (din0, din1, CLK, SLEEP, SLEEP_B, dout0, dout1, dout2, dout3, q4);
+module zpg_chain (din0, din1, CLK, SLEEP, SLEEP_B, dout0, dout1, dout2, dout3, dout4, q4);
   input din0, din1;
   input CLK;
   input SLEEP;
   input SLEEP_B;
-  output dout0, dout1, dout2, dout3;
+  output dout0, dout1, dout2, dout3, dout4;
   output q4;
   wire q0, q1, q2, q3, q5, q6;
   wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10;
   wire n11, n12, n13, n14, n15, n16, n17, n18, n19, n20;
   wire n21, n22, n23, n24, n25, n26, n27, n28, n29, n30;
   wire n31, n32, n33, n34;
+  wire tie_high, tie_low, m1, m2, m3, sleep_late;
 
   // din0 to ff0, four stages
   zpg_inv_1 u1 (.A(din0), .Y(n1));
@@ -61,7 +62,7 @@ module zpg_chain (din0, din1, CLK, SLEEP, SLEEP_B, dout0, dout1, dout2, dout3, q
   zpg_inv_1 u26 (.A(n23), .Y(n24));
   zpg_inv_1 u27 (.A(n24), .Y(n25));
   zpg_inv_1 u28 (.A(n25), .Y(n26));
-  zpg_dff_d0q0_1 ff5 (.D(n26), .CLK(CLK), .SLEEP(SLEEP), .Q(q5));
+  zpg_dff_d0q0_1 ff5 (.D(n26), .CLK(CLK), .SLEEP(sleep_late), .Q(q5));
 
   // ff4 to dout2, one stage
   zpg_inv_1 u29 (.A(q4), .Y(dout2));
@@ -71,7 +72,7 @@ module zpg_chain (din0, din1, CLK, SLEEP, SLEEP_B, dout0, dout1, dout2, dout3, q
   zpg_inv_1 u31 (.A(n27), .Y(n28));
   zpg_inv_1 u32 (.A(n28), .Y(n29));
   zpg_inv_1 u33 (.A(n29), .Y(n30));
-  zpg_dff_d0q0_1 ff6 (.D(n30), .CLK(CLK), .SLEEP(SLEEP), .Q(q6));
+  zpg_dff_d0q0_1 ff6 (.D(n30), .CLK(CLK), .SLEEP(sleep_late), .Q(q6));
 
   // ff6 to dout3, five stages
   zpg_inv_1 u34 (.A(q6), .Y(n31));
@@ -79,4 +80,14 @@ module zpg_chain (din0, din1, CLK, SLEEP, SLEEP_B, dout0, dout1, dout2, dout3, q
   zpg_inv_1 u36 (.A(n32), .Y(n33));
   zpg_inv_1 u37 (.A(n33), .Y(n34));
   zpg_inv_1 u38 (.A(n34), .Y(dout3));
+
+  // din1 to dout4 through the two-input gates, each held open by the tie cell
+  zpg_conb_1 tie0 (.HI(tie_high), .LO(tie_low));
+  zpg_buf_1 v1 (.A(din1), .X(m1));
+  zpg_nand2_1 v2 (.A(m1), .B(tie_high), .Y(m2));
+  zpg_nor2_1 v3 (.A(m2), .B(tie_low), .Y(m3));
+  zpg_buf_4 v4 (.A(m3), .X(dout4));
+
+  // SLEEP reaches ff5 and ff6 through an always-on buffer
+  zpg_bufao_1 s1 (.A(SLEEP), .X(sleep_late));
 endmodule

@@ -1,0 +1,3 @@
+* Model library with an empty tt section, for tie cell decks without the kit
+.lib tt
+.endl tt

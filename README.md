@@ -112,8 +112,15 @@ The power network is the flow's own (`flow/power.py`), because OpenROAD's pdngen
 | zpg_hdr_4 | header switch, 24 pfet_01v8_hvt fingers from KAPWR to VPWR, on while SLEEP is low | 28 | 12.88 | SLEEP, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
 | zpg_ftr_4 | footer switch, 16 nfet_01v8 fingers from KAGND to VGND, on while SLEEP_B is high | 20 | 9.20 | SLEEP_B, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
 | zpg_dff_d0q0_1 | D flip-flop, D low in sleep, Q forced low while SLEEP is high, state kept through sleep | 21 | 9.66 | D, CLK, SLEEP, Q, VPWR, VGND, KAPWR, KAGND, VDDV, VSSV, VPB, VNB |
+| zpg_buf_1 | X = A, first stage on KAPWR and KAGND, output stage on VPWR and VGND | 3 | 1.38 | A, X, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_buf_4 | X = A, four times the drive, supplied as zpg_buf_1 | 6 | 2.76 | A, X, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_bufao_1 | X = A, both stages on KAPWR and KAGND, switching in sleep | 3 | 1.38 | A, X, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_bufao_4 | X = A, four times the drive, both stages on KAPWR and KAGND | 5 | 2.30 | A, X, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_conb_1 | HI = 1 and LO = 0 through devices on KAPWR and KAGND, held through sleep | 3 | 1.38 | HI, LO, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_nand2_1 | Y = !(A & B) on VPWR and VGND | 3 | 1.38 | A, B, Y, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
+| zpg_nor2_1 | Y = !(A \| B) on VPWR and VGND | 3 | 1.38 | A, B, Y, VPWR, VGND, KAPWR, KAGND, VPB, VNB |
 
-The signal pins of zpg_inv_1 are on li1, and met2 is left free over every logic cell for the block's power straps.
+Combinational cells keep met2 free. You place a gate on VPWR and VGND in the row type of its output's level in sleep; zpg_buf_1 and zpg_buf_4 serve in either row type with one layout, because their inner node hangs from KAPWR and KAGND. zpg_bufao_1 and zpg_bufao_4 are the only cells that may drive SLEEP and SLEEP_B, and the block flow fails when another cell does. `benches/retention_gates.sp` holds the buffers' inner nodes, the always-on buffer and the tie cell through sleep in both row types.
 
 A switch array is an end cell, four slices and a mirrored end cell (zpg_hdr_slice, zpg_hdr_end, zpg_ftr_slice and zpg_ftr_end, drawn by `layout/switch.py`). Neighbouring slices share their outer diffusion, so a lone slice is not a legal cell and signoff checks the slices inside their array. You place header arrays only in header-connected rows and footer arrays only in footer-connected rows. The true supply enters each array on met2 straps over its source columns as well as on the KAPWR or KAGND track, and the block's power network must reach those straps. The datasheets in `doc/cells/` give the on-resistance and off current measured by `benches/switch.sp`. Logic cells have no well ties, so you must place a zpg_tap_1 at most 15 um from any cell along each well.
 
