@@ -2,7 +2,9 @@
 
 CELLS := zpg_inv_1 zpg_tap_1 zpg_fill_1 zpg_hdr_4 zpg_ftr_4 zpg_dff_d0q0_1 zpg_buf_1 zpg_buf_4 zpg_bufao_1 zpg_bufao_4 zpg_conb_1 zpg_nand2_1 zpg_nor2_1
 # Kit counterparts that reports/kit_comparison.md and its tests simulate
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__buf_1 \
+  sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__lpflow_clkbufkapwr_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_4 \
+  sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 PYTHON ?= python3
 BUILD := build
 SHELL := bash

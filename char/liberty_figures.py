@@ -108,6 +108,25 @@ def leakage_in_state(group, state, where):
 
 
 # Library and cell
+def holds_cell(path, cell):
+    """Whether a Liberty file has a group for a cell; a missing file fails.
+
+    The group's opening is only sought around each place the name occurs,
+    because a search of the whole of the kit's file takes half a second.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    text = path.read_text()
+    opening = re.compile(rf'(?<![\w])cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{')
+    place = text.find(cell)
+    while place != -1:
+        if opening.search(text, max(0, place - 40), place + len(cell) + 40):
+            return True
+        place = text.find(cell, place + 1)
+    return False
+
+
 def operating_voltage(path):
     """Voltage of the library's default operating conditions."""
     path = Path(path)
@@ -280,20 +299,22 @@ def power_table(group, rising, where):
     return only(group.children(kind), f"{kind} tables", f"{where} internal_power ({condition})")
 
 
-def pin_energy(flop, pin, rising, state, slew):
-    """Internal energy in pJ of one edge of an input pin, from the groups that hold before it.
-
-    A pin with no group that holds gives 0.
-    """
-    where = f"{flop.where} pin {pin}"
+def own_energy(pin, rising, state, slew, where, known):
+    """Internal energy in pJ of one edge of an input pin's group, from its own power groups
+    that hold before the edge; a pin with none that holds gives 0."""
     total = 0.0
-    for group in applying(flop.pin(pin).children("internal_power"), state, where):
-        index, values = pin_table(power_table(group, rising, where), where, flop.known)
+    for group in applying(pin.children("internal_power"), state, where):
+        index, values = pin_table(power_table(group, rising, where), where, known)
         if not index[0] <= slew <= index[-1]:
             raise LibertyError(f"{where}: slew {slew:g} lies outside index_1, which runs from "
                                f"{index[0]:g} to {index[-1]:g}")
         total += measure.interpolate(index, values, slew)
     return total
+
+
+def pin_energy(flop, pin, rising, state, slew):
+    """Internal energy in pJ of one edge of a flip-flop's input pin."""
+    return own_energy(flop.pin(pin), rising, state, slew, f"{flop.where} pin {pin}", flop.known)
 
 
 def output_energy(flop, rising, state, slew, load):
@@ -353,3 +374,87 @@ def cycle_energy(path, cell, slew, load, held=None):
         cycles[name] = energy
     return CycleEnergy((cycles["held_low"] + cycles["held_high"]) / 2,
                        (cycles["q_rise"] + cycles["q_fall"]) / 2, cycles)
+
+
+# Logic cells
+@dataclass(frozen=True)
+class Gate:
+    """Liberty figures of a logic or tie cell at one slew and load.
+
+    `arcs` maps each input to its delays, transitions (ns) and energies (pJ)
+    with the other inputs at the levels that let it through; `capacitance`
+    maps each input to its pin capacitance (pF), `leakage` each labelled state
+    to nW, and `area` is in um2.
+    """
+    arcs: dict
+    capacitance: dict
+    leakage: dict
+    area: float
+
+
+def gate_arc(group, pin, side, slew, load, where, known):
+    """Delays, transitions and energy of one input's arc, at one slew and load.
+
+    The energy is the output arc's rise_power and fall_power related to the
+    pin, the pin's own internal_power of a rise and a fall, and the load's
+    C V squared; `internal` leaves the load out. Groups with a `when` count
+    where it holds with the other inputs at `side`.
+    """
+    outputs = [entry for entry in group.children("pin")
+               if entry.attributes.get("direction") == "output"]
+    output = only(outputs, "output pins", where)
+    timing = only([entry for entry in output.children("timing")
+                   if entry.attributes.get("related_pin") == pin],
+                  f"timing groups related to pin {pin}", where)
+    figures = {}
+    for name, kind in (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall"),
+                       ("transition_rise", "rise_transition"),
+                       ("transition_fall", "fall_transition")):
+        figures[name] = table(only(timing.children(kind), f"{kind} tables related to {pin}",
+                                   where), where, known).at(slew, load)
+
+    # Add up the output's arc and the pin's own groups
+    related = [entry for entry in output.children("internal_power")
+               if entry.attributes.get("related_pin") == pin]
+    if not related:
+        raise LibertyError(f"{where}: no internal_power related to pin {pin}")
+    internal = sum(table(power_table(entry, rising, where), where, known).at(slew, load)
+                   for entry in applying(related, side, where) for rising in (True, False))
+    source = only([entry for entry in group.children("pin") if entry.name == pin],
+                  f"pins {pin}", where)
+    internal += sum(own_energy(source, rising, side, slew, f"{where} pin {pin}", known)
+                    for rising in (True, False))
+    figures["internal"] = internal
+    return figures
+
+
+def gate_figures(path, cell, slew, load, sides, states):
+    """A logic or tie cell's Liberty figures at one slew and load.
+
+    `sides` maps each input to the levels of the other inputs that let it
+    through, `states` a label to a state of the inputs. A cell without
+    inputs and without leakage_power groups states its leakage in
+    cell_leakage_power alone.
+    """
+    _, _, group, known = cell_group(path, cell)
+    where = f"{Path(path).name} cell {cell}"
+    voltage = operating_voltage(path)
+    arcs = {}
+    capacitance = {}
+    for pin, side in sides.items():
+        arcs[pin] = gate_arc(group, pin, side, slew, load, where, known)
+        arcs[pin]["energy"] = arcs[pin]["internal"] + load * voltage ** 2
+        source = only([entry for entry in group.children("pin") if entry.name == pin],
+                      f"pins {pin}", where)
+        capacitance[pin] = number(attribute(source, "capacitance", f"{where} pin {pin}"),
+                                  f"{where} pin {pin} capacitance")
+
+    # Read each state's leakage, or the cell's one figure for a cell without inputs
+    if not sides and not group.children("leakage_power"):
+        value = number(attribute(group, "cell_leakage_power", where),
+                       f"{where} cell_leakage_power")
+        leakage = {label: value for label in states}
+    else:
+        leakage = {label: leakage_in_state(group, state, where) for label, state in states.items()}
+    area = number(attribute(group, "area", where), f"{where} area")
+    return Gate(arcs, capacitance, leakage, area)

@@ -6,15 +6,23 @@ import numpy
 import pytest
 
 from char import config, kit_bench, kit_comparison, liberty_figures
-from char.kit_bench import BenchError, Pair
-from char.kit_comparison import (ComparisonError, FlipFlopLiberty, Picked, Row, flip_flop_rows,
-                                 greatest, inverter_rows, load_of_inputs, ratio)
+from char.kit_bench import BenchError, Gate, Pair
+from char.kit_comparison import (Absent, ComparisonError, FlipFlopLiberty, Picked, Row,
+                                 flip_flop_rows, greatest, inverter_rows, load_of_inputs, ratio)
 from char.liberty_figures import CycleEnergy, Inverter, evaluate
 from char.liberty_reader import LibertyError, read_library
 
 CASES = Path(__file__).parent / "cases" / "kit_comparison"
 CYCLE = CASES / "cycle.lib"
+GATES_LIB = CASES / "gates.lib"
 VDD = 1.8
+
+NAND = Gate("zpg_nand2_1", "sky130_fd_sc_hd__nand2_1")
+NOR = Gate("zpg_nor2_1", "sky130_fd_sc_hd__nor2_1")
+BUFFER = Gate("zpg_buf_1", "sky130_fd_sc_hd__buf_1")
+ALWAYS_ON = Gate("zpg_bufao_1", "sky130_fd_sc_hd__lpflow_clkbufkapwr_1")
+TIE = Gate("zpg_conb_1", "sky130_fd_sc_hd__conb_1")
+NOKIT = Gate("zpg_nand2_1", "nokit_nand2_1")
 
 # Planes a + b * slew + c * load that the tables of linear.lib were written from
 PLANES = {"cell_rise": (0.02, 0.5, 4.0), "cell_fall": (0.01, 0.25, 2.0),
@@ -592,9 +600,9 @@ def test_tt_corner_end_to_end(tmp_path):
     corner = config.corner("tt")
     print("test_kit_comparison: simulating tt ...")
     entry = kit_comparison.run_corner(corner, tmp_path / "tt")
-    text = kit_comparison.report([entry], {"inverter": (5.6304, 3.7536),
-                                           "flip_flop": (39.4128, 20.0192)}, "a test tree")
+    text = kit_comparison.report([entry], kit_comparison.areas(), "a test tree")
     assert "## tt" in text and "### Liberty over simulation" in text
+    print(f"test_kit_comparison: tt simulated in {entry.seconds:.0f} s")
     rows = {entry_row.label: entry_row for entry_row in entry.flip_flop_rows}
 
     # Check the figures against the physics the cells share
@@ -606,3 +614,447 @@ def test_tt_corner_end_to_end(tmp_path):
     held = rows["energy a cycle, D held (pJ)"].simulated
     toggling = rows["energy a cycle, D toggling (pJ)"].simulated
     assert all(0 < a < b for a, b in zip(held, toggling))
+
+    # Check each logic pair's load and figures
+    for section in entry.gates:
+        print(f"test_kit_comparison: checking {section.gate.ours}")
+        rows = {entry_row.label: entry_row for entry_row in section.rows}
+        if not section.gate.inputs:
+            ours, kit = rows["HI level, open (V)"].simulated
+            assert ours > 0.9 * corner.vdd and kit > 0.9 * corner.vdd
+            continue
+        for capacitance, load in zip(section.capacitance, section.loads):
+            assert load == pytest.approx(4 * max(capacitance.values()), rel=1e-4)
+            assert all(0.0005 < value < 0.01 for value in capacitance.values())
+        worst = ", worst input" if len(section.gate.inputs) > 1 else ""
+        for edge in ("rise", "fall"):
+            ours, kit = (kit_comparison.value_of(value)
+                         for value in rows[f"delay, output {edge}{worst} (ns)"].simulated)
+            assert 0.0 < ours < 1.0 and 0.0 < kit < 1.0, (section.gate.ours, edge)
+    assert "## Targets" in text
+
+
+# Logic pairs: rows
+def arc(rise, fall, energy):
+    return {"delay_rise": rise, "delay_fall": fall, "transition_rise": rise / 2,
+            "transition_fall": fall / 2, "energy": energy, "internal": energy / 4}
+
+
+def gate_figures(arcs, capacitance, states, load=0.01):
+    return {"pins": arcs, "capacitance": capacitance, "load": load,
+            "leakage": {label: 0.001 * (count + 1) for count, label in enumerate(states)}}
+
+
+# Slower input and slower edge of our cell; the kit's are the other ones
+WORST = [("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")]
+
+
+@pytest.mark.parametrize("slower, edge", WORST, ids=[f"{pin}-{edge}" for pin, edge in WORST])
+def test_gate_rows_pick_the_worst_input_and_edge_in_both_orders(slower, edge):
+    faster = "B" if slower == "A" else "A"
+    other = "fall" if edge == "rise" else "rise"
+
+    def arcs(slow_pin, fast_pin, slow_edge, scale):
+        times = {slow_edge: 0.3 * scale, "fall" if slow_edge == "rise" else "rise": 0.2 * scale}
+        return {slow_pin: arc(times["rise"], times["fall"], 0.05 * scale),
+                fast_pin: arc(times["rise"] / 2, times["fall"] / 2, 0.04 * scale)}
+
+    states = kit_bench.gate_states(NAND)
+    ours = gate_figures(arcs(slower, faster, edge, 1.0), {slower: 0.003, faster: 0.002}, states)
+    kit = gate_figures(arcs(faster, slower, other, 2.0), {slower: 0.001, faster: 0.004}, states)
+    rows = {row.label: row for row in kit_comparison.gate_rows(NAND, (ours, kit), (None, None))}
+    rise = rows["delay, output rise, worst input (ns)"].simulated
+    assert (rise[0].state, rise[1].state) == (slower, faster)
+    assert rise[0].value == pytest.approx(0.3 if edge == "rise" else 0.2)
+    assert rise[1].value == pytest.approx(0.6 if other == "rise" else 0.4)
+    worst = rows["delay, worst edge (ns)"].simulated
+    assert worst == (Picked(0.3, f"output {edge} from {slower}"),
+                     Picked(0.6, f"output {other} from {faster}"))
+    assert rows["delay, worst edge (ns)"].simulated_ratio == pytest.approx(0.5)
+    energy = rows["energy, a rise and a fall with the load's C V², worst input (pJ)"].simulated
+    assert energy == (Picked(0.05, slower), Picked(0.1, faster))
+    capacitance = rows["input capacitance, greatest (pF)"].simulated
+    assert capacitance == (Picked(0.003, slower), Picked(0.004, faster))
+    assert rows[f"delay, output rise from {slower} (ns)"].simulated[0] == pytest.approx(
+        0.3 if edge == "rise" else 0.2)
+    assert rows["delay, output rise, worst input (ns)"].liberty == (kit_comparison.NO_GROUP,) * 2
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_one_input_rows_pick_the_worst_edge_in_both_orders(edge):
+    times = {"rise": 0.1, "fall": 0.1, edge: 0.2}
+    states = kit_bench.gate_states(BUFFER)
+    ours = gate_figures({"A": arc(times["rise"], times["fall"], 0.05)}, {"A": 0.002}, states)
+    kit = gate_figures({"A": arc(times["fall"], times["rise"], 0.05)}, {"A": 0.002}, states)
+    rows = {row.label: row for row in kit_comparison.gate_rows(BUFFER, (ours, kit),
+                                                               (None, None))}
+    other = "fall" if edge == "rise" else "rise"
+    assert rows["delay, worst edge (ns)"].simulated == (Picked(0.2, f"output {edge}"),
+                                                        Picked(0.2, f"output {other}"))
+    assert "delay, output rise, worst input (ns)" not in rows
+    assert rows[f"delay, output {edge} (ns)"].simulated_ratio == pytest.approx(2.0)
+
+
+def test_gate_rows_read_the_liberty_side():
+    states = kit_bench.gate_states(NAND)
+    sides = {pin: NAND.side(pin)[0] for pin in NAND.inputs}
+    view = liberty_figures.gate_figures(GATES_LIB, "plane_nand2_1", 0.05, 0.012, sides, states)
+    figures = gate_figures({"A": arc(0.21, 0.099, 0.0583), "B": arc(0.23, 0.089, 0.0568)},
+                           {"A": 0.0021, "B": 0.0023}, states)
+    rows = {row.label: row for row in kit_comparison.gate_rows(NAND, (figures, figures),
+                                                               (None, view))}
+    assert rows["delay, output rise, worst input (ns)"].liberty[1] == Picked(pytest.approx(0.23),
+                                                                             "B")
+    assert rows["delay, output fall, worst input (ns)"].liberty[1].state == "A"
+    assert rows["delay, output rise from A (ns)"].agreement(1) == pytest.approx(1.0)
+    assert rows["leakage, A & B (nW)"].liberty == (kit_comparison.NO_GROUP, 0.004)
+    assert rows["leakage, A & B (nW)"].liberty_ratio == kit_comparison.NO_GROUP
+    text = "\n".join(kit_comparison.pair_table(NAND, list(rows.values())))
+    assert "| leakage, A & B (nW) | 0.004 | 0.004 | 1 | no group | 0.004 | no group |" in text
+
+
+def test_unpaired_gate_leakage_states_fail():
+    states = kit_bench.gate_states(NAND)
+    figures = gate_figures({"A": arc(0.1, 0.1, 0.05), "B": arc(0.1, 0.1, 0.05)},
+                           {"A": 0.002, "B": 0.002}, states)
+    broken = dict(figures, leakage={"A & B": 0.001})
+    with pytest.raises(ComparisonError, match="zpg_nand2_1 leakage: one has states"):
+        kit_comparison.gate_rows(NAND, (figures, broken), (None, None))
+
+
+# Tie pair
+def tie_figures(leakage, hi, lo):
+    return {"leakage": {"no inputs": leakage}, "tie": {"HI": 1.8, "LO": 0.0},
+            "loaded": {"HI": hi, "LO": lo}}
+
+
+def test_tie_rows():
+    kit_view = liberty_figures.gate_figures(GATES_LIB, "plane_tie_1", 0.05, 0.0, {},
+                                            kit_bench.gate_states(TIE))
+    assert kit_view.leakage == {"no inputs": 0.005} and kit_view.arcs == {}
+    rows = kit_comparison.tie_rows(TIE, (tie_figures(5e-6, 1.7968, 0.0008),
+                                         tie_figures(2e-5, 1.79999, 5e-6)), (None, kit_view))
+    labels = [row.label for row in rows]
+    assert labels == ["leakage, no inputs (nW)", "HI level, open (V)", "LO level, open (V)",
+                      "HI level, 1 uA drawn from HI and pushed into LO (V)",
+                      "LO level, 1 uA drawn from HI and pushed into LO (V)"]
+    leakage = rows[0]
+    assert leakage.simulated == (Absent("below 1e-05"), 2e-5)
+    assert leakage.simulated_ratio == Absent("below 1e-05")
+    assert leakage.liberty == (kit_comparison.NO_GROUP, 0.005)
+    assert all(row.simulated_ratio == kit_comparison.NOT_COMPARED for row in rows[1:])
+    text = "\n".join(kit_comparison.pair_table(TIE, rows))
+    assert "| HI level, 1 uA drawn from HI and pushed into LO (V) | 1.7968 | 1.8 | not compared " \
+           "| not in Liberty | not in Liberty | not compared |" in text
+    agreement = "\n".join(kit_comparison.agreement_table(((TIE, rows),)))
+    assert "level" not in agreement
+
+    # Judge the tie by its area alone
+    found = kit_comparison.targets(TIE, 1.5, rows)
+    assert [target.figure for target in found] == ["area"]
+    assert kit_comparison.verdict(found) == "meets"
+
+
+@pytest.mark.parametrize("value, shown", [(1e-5 * (1 - 1e-6), Absent("below 1e-05")),
+                                          (-1e-7, Absent("below 1e-05")), (1e-5, 1e-5)],
+                         ids=["just-below", "negative", "at-resolution"])
+def test_leakage_below_the_resolution_reads_as_such(value, shown):
+    assert kit_comparison.resolved(value) == shown
+
+
+# Targets
+def target_rows(rise, fall, energy):
+    """Inverter rows whose simulated ratios are the given ones."""
+    return [Row("delay, output rise (ns)", (rise, 1.0), (1.0, 1.0)),
+            Row("delay, output fall (ns)", (fall, 1.0), (1.0, 1.0)),
+            Row("energy, a rise and a fall with the load's C V² (pJ)", (energy, 1.0), (1.0, 1.0))]
+
+
+LIMIT_CASES = [("area", kit_comparison.AREA_LIMIT), ("rise delay", kit_comparison.DELAY_LIMIT),
+               ("fall delay", kit_comparison.DELAY_LIMIT), ("energy", kit_comparison.ENERGY_LIMIT)]
+
+
+@pytest.mark.parametrize("figure, limit", LIMIT_CASES, ids=[case[0] for case in LIMIT_CASES])
+@pytest.mark.parametrize("share, met", [(1 + 1e-6, False), (1 - 1e-6, True)],
+                         ids=["just-past", "just-inside"])
+def test_target_line_at_each_limit(figure, limit, share, met):
+    ratios = {"area": 1.0, "rise delay": 1.0, "fall delay": 1.0, "energy": 1.0,
+              figure: limit * share}
+    found = kit_comparison.targets(kit_bench.INVERTERS, ratios["area"],
+                                   target_rows(ratios["rise delay"], ratios["fall delay"],
+                                               ratios["energy"]))
+    shown = kit_comparison.verdict(found)
+    if met:
+        assert shown == "meets"
+    else:
+        assert shown == f"misses {figure} {limit * share:.4f} (limit {limit:g})"
+
+
+def test_equal_widths_meet_the_area_target():
+    # 1.38 by 4.08 over 1.38 by 2.72 is 1.5 only to rounding
+    found = kit_comparison.targets(TIE, (1.38 * 4.08) / (1.38 * 2.72), [])
+    assert kit_comparison.verdict(found) == "meets"
+
+
+def test_target_line_names_every_miss():
+    found = kit_comparison.targets(kit_bench.INVERTERS, 2.0, target_rows(1.2, 1.0, 1.3))
+    assert kit_comparison.verdict(found) == ("misses area 2.0000 (limit 1.5), rise delay 1.2000 "
+                                             "(limit 1.1), energy 1.3000 (limit 1.2)")
+
+
+def test_targets_of_a_two_input_cell_take_its_worst_input():
+    states = kit_bench.gate_states(NAND)
+    ours = gate_figures({"A": arc(0.1, 0.1, 0.05), "B": arc(0.2, 0.1, 0.05)},
+                        {"A": 0.002, "B": 0.002}, states)
+    kit = gate_figures({"A": arc(0.1, 0.1, 0.05), "B": arc(0.1, 0.1, 0.05)},
+                       {"A": 0.002, "B": 0.002}, states)
+    rows = kit_comparison.gate_rows(NAND, (ours, kit), (None, None))
+    found = kit_comparison.targets(NAND, 1.5, rows)
+    assert kit_comparison.verdict(found) == "misses rise delay 2.0000 (limit 1.1)"
+
+
+def test_target_without_a_kit_figure_fails():
+    rows = target_rows(1.0, 1.0, 1.0)
+    rows[0] = Row("delay, output rise (ns)", (1.0, 0.0), (1.0, 1.0))
+    with pytest.raises(ComparisonError, match="rise delay target has no ratio"):
+        kit_comparison.targets(kit_bench.INVERTERS, 1.0, rows)
+    with pytest.raises(ComparisonError, match="no row 'energy, a rise"):
+        kit_comparison.targets(kit_bench.INVERTERS, 1.0, target_rows(1.0, 1.0, 1.0)[:2])
+
+
+# Liberty figures of logic cells, against the planes of gates.lib
+def test_gate_liberty_figures_match_the_hand_values():
+    # At 50 ps and 0.012 pF, VDD 2.0 V. A: output rise_power 0.0057 and fall_power
+    # 0.0031, its own pin power -0.003 (rise) and 0.0045 (fall). B: the group
+    # with `when : "A"` 0.0067 and 0.0021; the one with `when : "!A"` does not hold.
+    sides = {pin: NAND.side(pin)[0] for pin in NAND.inputs}
+    view = liberty_figures.gate_figures(GATES_LIB, "plane_nand2_1", 0.05, 0.012, sides,
+                                        kit_bench.gate_states(NAND))
+    hand = {"A": {"delay_rise": 0.21, "delay_fall": 0.099, "transition_rise": 0.162,
+                  "transition_fall": 0.081, "internal": 0.0103, "energy": 0.0583},
+            "B": {"delay_rise": 0.23, "delay_fall": 0.089, "transition_rise": 0.172,
+                  "transition_fall": 0.071, "internal": 0.0088, "energy": 0.0568}}
+    for pin, figures in hand.items():
+        assert view.arcs[pin] == pytest.approx(figures, abs=1e-12), pin
+    assert view.capacitance == {"A": 0.0021, "B": 0.0023}
+    assert view.leakage == {"!A & !B": 0.001, "!A & B": 0.002, "A & !B": 0.003,
+                            "A & B": 0.004}
+    assert view.area == 4.0
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("two_arcs_nand2_1", "2 timing groups related to pin A"),
+    ("no_power_nand2_1", "no internal_power related to pin B"),
+    ("self_when_nand2_1", "names pin A, which the state"),
+    ("nokit_nand2_1", "no cell nokit_nand2_1")],
+    ids=["two-arcs", "no-power", "when-names-the-pin", "missing-cell"])
+def test_broken_gate_liberty_fails(cell, message):
+    sides = {pin: NAND.side(pin)[0] for pin in NAND.inputs}
+    with pytest.raises(LibertyError, match=message):
+        liberty_figures.gate_figures(GATES_LIB, cell, 0.05, 0.012, sides,
+                                     kit_bench.gate_states(NAND))
+
+
+def test_holds_cell():
+    assert liberty_figures.holds_cell(GATES_LIB, "plane_nand2_1")
+    assert not liberty_figures.holds_cell(GATES_LIB, "plane_nand2")
+    assert not liberty_figures.holds_cell(GATES_LIB, "nokit_nand2_1")
+    with pytest.raises(LibertyError, match="no Liberty file"):
+        liberty_figures.holds_cell(CASES / "nokit.lib", "plane_nand2_1")
+
+
+def test_our_missing_group_reads_as_none():
+    figures = ({"load": 0.01}, {"load": 0.01})
+    paths = (GATES_LIB, GATES_LIB)
+    nand = Gate("zpg_nand2_1", "plane_nand2_1")
+    ours, kit = kit_comparison.gate_liberty(paths, nand, figures)
+    assert ours is None and kit.capacitance["B"] == 0.0023
+
+
+# Missing inputs
+def test_missing_kit_logic_cell_fails(tmp_path):
+    print("test_kit_comparison: reading the kit's Liberty for nokit_nand2_1 ...")
+    with pytest.raises(BenchError, match="run 'signoff extract signoff/zpg.toml nokit_nand2_1' "
+                                         "first"):
+        kit_bench.netlist(NOKIT.kit)
+    with pytest.raises(ComparisonError, match="no MACRO nokit_nand2_1"):
+        kit_comparison.areas((NOKIT,))
+    with pytest.raises(LibertyError, match="no cell nokit_nand2_1"):
+        kit_comparison.run_corner(config.corner("tt"), tmp_path / "tt", gates=(NOKIT,))
+    assert not (tmp_path / "tt" / "deck.sp").exists()
+
+
+def test_missing_logic_netlist_fails(tmp_path):
+    # Stand-ins for every netlist but one
+    cells = {cell for pair in (kit_bench.INVERTERS, kit_bench.FLIP_FLOPS, *kit_bench.GATES)
+             for cell in (pair.ours, pair.kit)}
+    for cell in cells - {"zpg_nand2_1"}:
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} A\n.ends\n")
+    with pytest.raises(BenchError, match="no netlist .*zpg_nand2_1.spice; run 'signoff extract "
+                                         "signoff/zpg.toml zpg_nand2_1' first"):
+        kit_comparison.check_netlists(tmp_path)
+
+
+# Areas
+def test_lef_area_and_broken_macros():
+    assert kit_comparison.lef_area(CASES / "cells.lef", "good_inv_1") == pytest.approx(5.6304)
+    for cell, message in (("no_size_inv_1", "0 SIZE lines"), ("two_sizes_inv_1", "2 SIZE lines"),
+                          ("garbled_inv_1", "unreadable SIZE 1.38x BY 4.080"),
+                          ("nokit_inv_1", "no MACRO nokit_inv_1"),
+                          ("good_inv", "no MACRO good_inv")):
+        with pytest.raises(ComparisonError, match=message):
+            kit_comparison.lef_area(CASES / "cells.lef", cell)
+    with pytest.raises(ComparisonError, match="no LEF file"):
+        kit_comparison.lef_area(CASES / "nokit.lef", "good_inv_1")
+
+
+@pytest.mark.parametrize("share, passed", [(1 + 2e-6, False), (1 - 2e-6, False),
+                                           (1 + 0.5e-6, True)],
+                         ids=["above-just-past", "below-just-past", "just-inside"])
+def test_lef_and_liberty_areas_must_agree(share, passed):
+    if passed:
+        kit_comparison.check_area("good_inv_1", 5.6304, 5.6304 * share)
+    else:
+        with pytest.raises(ComparisonError, match="the LEF gives 5.6304 um2"):
+            kit_comparison.check_area("good_inv_1", 5.6304, 5.6304 * share)
+
+
+def test_real_logic_areas():
+    found = kit_comparison.areas((NAND, ALWAYS_ON))
+    assert found["zpg_nand2_1"] == pytest.approx((1.38 * 4.08, 1.38 * 2.72))
+    assert found["zpg_bufao_1"][1] == pytest.approx(3.7536)
+
+
+# Bench of the logic cells
+def test_leakage_plans_cover_every_state_once():
+    for gate in (NAND, NOR, BUFFER, TIE):
+        found = [instance for instance in kit_bench.instances((gate,))
+                 if instance.pair is gate and instance.side == "ours"]
+        seen = []
+        for count in range(kit_bench.LEAKAGE_RUNS):
+            for instance in found:
+                label, levels, waves = kit_bench.leakage_plan(instance, count)
+                if label is None:
+                    continue
+                seen.append(label)
+                state = kit_bench.gate_states(gate)[label]
+                assert levels == gate.levels(state), (gate.ours, label)
+                assert {pin: bool(wave.level) for pin, wave in waves.items()} == state
+        assert sorted(seen) == sorted(kit_bench.gate_states(gate)), gate.ours
+
+
+def test_loaded_tie_has_no_state_of_its_own():
+    loaded = next(instance for instance in kit_bench.instances((TIE,))
+                  if instance.role == "loaded")
+    assert kit_bench.leakage_plan(loaded, 0) == (None, {}, {})
+
+
+NAMED = "CAPACITANCE nand2_1_a_ours 2.69663E-15\nCAPACITANCE nand2_1_b_ours 2.61806E-15"
+
+
+@pytest.mark.parametrize("log, message", [
+    (NAMED + "\nCAPACITANCE nand2_1_a_ours 1E-15", "two CAPACITANCE lines of nand2_1_a_ours"),
+    (NAMED.splitlines()[0], "no CAPACITANCE line of nand2_1_b_ours"),
+    (NAMED + "\nCAPACITANCE nokit_a_ours 1E-15", "nokit_a_ours, which the run does not hold"),
+    (NAMED.replace("2.61806E-15", "2.6x"), "unreadable line"),
+    (NAMED + "\nCAPACITANCE nand2_1_a_ours", "unreadable line")],
+    ids=["twice", "missing", "unknown", "garbled", "short"])
+def test_garbled_named_lines_fail(log, message):
+    with pytest.raises(BenchError, match=message):
+        kit_bench.read_named(log, "CAPACITANCE", ["nand2_1_a_ours", "nand2_1_b_ours"])
+
+
+def test_named_lines_read():
+    assert kit_bench.read_named(NAMED, "CAPACITANCE", ["nand2_1_a_ours", "nand2_1_b_ours"]) == {
+        "nand2_1_a_ours": 2.69663e-15, "nand2_1_b_ours": 2.61806e-15}
+
+
+def charge_raw(instances_charges):
+    """A capacitance run in which each copy's input draws a charge on each edge."""
+    time = numpy.linspace(0.0, kit_bench.CAPACITANCE_STOP_NS, 751) * 1e-9
+    raw = {"time": time}
+    for instance, (rise, fall) in instances_charges.items():
+        current = numpy.zeros_like(time)
+        # Spread each charge over 1 ns inside its window
+        for charge, start in ((rise, 1.0), (fall, 4.0)):
+            inside = (time >= start * 1e-9) & (time <= (start + 1.0) * 1e-9)
+            current[inside] = -charge / 1e-9
+        raw[f"i({instance.source(instance.switching)})"] = current
+    return raw
+
+
+@pytest.mark.parametrize("share, passed", [(1 + 2e-4, False), (1 - 2e-4, False),
+                                           (1 + 0.5e-4, True)],
+                         ids=["above-just-past", "below-just-past", "just-inside"])
+def test_printed_load_must_be_four_greatest_inputs(share, passed):
+    found = [instance for instance in kit_bench.instances((NAND,))
+             if instance.pair is NAND and instance.side == "ours"]
+    # A draws 2.7 fC each way, B 3.6 fC: 1.5 fF and 2 fF at 1.8 V, to the grid's 1%
+    raw = charge_raw({found[0]: (2.7e-15, -2.7e-15), found[1]: (3.6e-15, -3.6e-15)})
+    capacitance = {instance.name: kit_bench.input_capacitance(raw, instance, VDD)
+                   for instance in found}
+    assert list(capacitance.values()) == pytest.approx([0.0015, 0.002], rel=0.02)
+    log = "\n".join([*(f"CAPACITANCE {name} {value * 1e-12:.6E}"
+                       for name, value in capacitance.items()),
+                     f"LOAD zpg_nand2_1 {4 * capacitance[found[1].name] * share * 1e-12:.6E}"])
+    if passed:
+        result = kit_bench.gate_loads(raw, log, found, VDD)["zpg_nand2_1"]
+        assert result["load"] == pytest.approx(0.008, rel=0.02)
+    else:
+        with pytest.raises(BenchError, match="ngspice set a load of"):
+            kit_bench.gate_loads(raw, log, found, VDD)
+
+
+@pytest.mark.parametrize("share, passed", [(1 + 2e-3, False), (1 - 2e-3, False),
+                                           (1 + 0.5e-3, True)],
+                         ids=["above-just-past", "below-just-past", "just-inside"])
+def test_loaded_capacitance_must_match(share, passed):
+    instance = next(instance for instance in kit_bench.instances((BUFFER,))
+                    if instance.switching)
+    if passed:
+        kit_bench.check_loaded(0.002, 0.002 * share, instance)
+    else:
+        with pytest.raises(BenchError, match="under its load"):
+            kit_bench.check_loaded(0.002, 0.002 * share, instance)
+
+
+def test_deck_drives_the_logic_cells_alike(deck_text):
+    lines = deck_text.splitlines()
+    for name in ("buf_1_a", "nand2_1_a", "nand2_1_b", "nor2_1_a", "bufao_4_a"):
+        for pin in ("a", "b") if "2_1" in name else ("a",):
+            ours = next(line for line in lines if line.startswith(f"v{pin}_{name}_ours "))
+            kit = next(line for line in lines if line.startswith(f"v{pin}_{name}_kit "))
+            assert ours.split(None, 3)[3] == kit.split(None, 3)[3], (name, pin)
+
+    # Hold the other input where it lets the switching one through
+    assert next(line for line in lines if line.startswith("vb_nand2_1_a_ours ")).endswith(
+        "PWL(0.000000n {vdd} 1.000000n {vdd})")
+    assert next(line for line in lines if line.startswith("vb_nor2_1_a_ours ")).endswith(
+        "PWL(0.000000n 0 1.000000n 0)")
+
+
+def test_deck_ties_kapwr_to_the_supply(deck_text):
+    # Ports: A KAPWR VGND VNB VPB VPWR X
+    call = next(line for line in deck_text.splitlines() if line.startswith("Xbufao_1_a_kit "))
+    assert call.split()[1:8] == ["a_bufao_1_a_kit", "sup_bufao_1_a_kit", "0", "0",
+                                 "sup_bufao_1_a_kit", "sup_bufao_1_a_kit", "x_bufao_1_a_kit"]
+
+
+def test_deck_sets_each_load_from_the_capacitance_run(deck_text):
+    lines = deck_text.splitlines()
+    first = next(n for n, line in enumerate(lines) if line.startswith("tran "))
+    second = next(n for n, line in enumerate(lines) if n > first and line.startswith("tran "))
+    between = lines[first:second]
+    for side in kit_bench.SIDES:
+        cell = NAND.cell(side)
+        assert f"let load_{cell} = 4 * max(capacitance_nand2_1_a_{side}, " \
+               f"capacitance_nand2_1_b_{side})" in between
+        for copy in ("a", "b"):
+            assert f"alter @cnand2_1_{copy}_{side}[capacitance] = $&load_{cell}" in between
+
+
+def test_deck_loads_the_tie_with_currents(deck_text):
+    lines = deck_text.splitlines()
+    assert "Iconb_1_loaded_ours_hi hi_conb_1_loaded_ours 0 1u" in lines
+    assert "Iconb_1_loaded_kit_lo 0 lo_conb_1_loaded_kit 1u" in lines
+    assert not any(line.startswith("Iconb_1_ours") for line in lines)

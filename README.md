@@ -71,7 +71,7 @@ Hold CLK low at every zpg flip-flop from before SLEEP rises until wake-up has co
 | minimum pulse width | the shortest CLK pulse after which Q settles within 10% of its new rail 3 ns later |
 | leakage | supply power in each static input state |
 
-The characteriser tightens ngspice's time-step control beyond the `[spice]` options (reltol=1e-5, trtol=0.3), because a 10 ps output edge needs sub-picosecond steps for its 20 to 80% time. The Verilog models in `cells/NAME/NAME.v` are written by `char/verilog.py` and take their delays from the tt Liberty file at 50 ps input slew and a load of four of the cell's own inputs. `reports/kit_comparison.md` sets zpg_inv_1 and zpg_dff_d0q0_1 beside the kit's sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__dfxtp_1. Its ratios come from one ngspice run a corner in which both cells of a pair share the same input ramp and load, and it gives each library's Liberty figures beside them, because the kit's Liberty and the installed models disagree. You write it again with `PYTHONPATH=. python3 -m char.kit_comparison` after `signoff extract signoff/zpg.toml` has extracted the four cells.
+The characteriser tightens ngspice's time-step control beyond the `[spice]` options (reltol=1e-5, trtol=0.3), because a 10 ps output edge needs sub-picosecond steps for its 20 to 80% time. The Verilog models in `cells/NAME/NAME.v` are written by `char/verilog.py` and take their delays from the tt Liberty file at 50 ps input slew and a load of four of the cell's own inputs. `reports/kit_comparison.md` sets each library cell that has a kit counterpart beside it: zpg_inv_1, zpg_buf_1, zpg_buf_4, zpg_nand2_1, zpg_nor2_1, zpg_conb_1 and zpg_dff_d0q0_1 beside the kit's cells of the same names, and zpg_bufao_1 and zpg_bufao_4 beside sky130_fd_sc_hd__lpflow_clkbufkapwr_1 and _4. Its ratios come from one ngspice run a corner in which both cells of a pair share the same input ramp, and it gives each library's Liberty figures beside them, because the kit's Liberty and the installed models disagree. It also judges each pair against the library's targets (area at most 1.5 times, delay of each edge at most 1.1 times, rise plus fall energy at most 1.2 times). You write it again with `PYTHONPATH=. python3 -m char.kit_comparison` after `make extract`.
 
 ## Block flow
 
