@@ -83,7 +83,8 @@ def test_small_summary_passes_every_check():
     for line in outcome.lines():
         say(line)
     assert outcome.passed
-    assert outcome.counts == {"rows": (5, 0), "vias": (8, 0), "pieces": (4, 0), "stubs": (2, 0)}
+    assert outcome.counts == {"sleep trees": (3, 0), "rows": (5, 0), "vias": (8, 0), "pieces": (4, 0),
+                              "stubs": (2, 0)}
 
 
 # Rows
@@ -493,7 +494,7 @@ def test_ci_block_passes_the_own_checks():
     for line in outcome.lines():
         say(line)
     assert outcome.passed
-    assert set(outcome.counts) == {"rows", "vias", "pieces", "stubs"}
+    assert set(outcome.counts) == {"sleep trees", "rows", "vias", "pieces", "stubs"}
     assert all(checked > 0 for checked, failed in outcome.counts.values())
     assert outcome.counts["pieces"] == (4, 0)
 

@@ -593,8 +593,9 @@ def test_read_library_refuses_a_macro_defined_twice_in_one_file():
 def test_read_library_of_the_block_cells():
     macros = read_library([ROOT / path for path in CELL_LEFS])
     say(f"block cells: {sorted(macros)}")
-    assert sorted(macros) == ["zpg_dff_d0q0_1", "zpg_fill_1", "zpg_ftr_4", "zpg_hdr_4",
-                              "zpg_inv_1", "zpg_tap_1"]
+    assert sorted(macros) == sorted(path.stem for path in (ROOT / "lef").glob("zpg_*.lef"))
+    assert {"zpg_dff_d0q0_1", "zpg_fill_1", "zpg_ftr_4", "zpg_hdr_4", "zpg_inv_1",
+            "zpg_tap_1"} <= set(macros)
 
 
 def test_read_vias():
