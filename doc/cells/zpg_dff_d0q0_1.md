@@ -10,7 +10,7 @@ zpg_dff_d0q0_1 is a positive-edge master-slave D flip-flop for zigzag power gati
 | 0 | otherwise | the stored state |
 | 1 | any | 0, and the state is kept |
 
-In the Liberty file Q's function is the stored state and not SLEEP.
+In the Liberty file Q's function is `IQ & !SLEEP`, the stored state forced low while SLEEP is high.
 
 ## Pins
 
